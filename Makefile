@@ -1,0 +1,58 @@
+# ======================================================================
+# Makefile  build, benches and tests of the ANCTRI channel
+# ======================================================================
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+PYTHON  ?= python3
+BUILD   := build
+CONFIG  := signoff/anctri.toml
+CELLS   := trim_delay ls_dyn drv_pgate drv_ngate out_stage por_clamp
+NETLIST := $(CELLS:%=$(BUILD)/xschem/%.spice)
+SIM     := $(BUILD)/signoff/anctri.sim
+
+.PHONY: all netlist rtl seq unit burst energy signoff pending test clean
+
+all: netlist rtl
+
+# ---------------------------------------------------------------- leaf cells
+netlist: $(NETLIST)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o $(abspath $(@D)) $< > $(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# ---------------------------------------------------------------- sequencer
+rtl: $(BUILD)/rtl/anctri_seq_cosim.vvp
+
+$(BUILD)/rtl/anctri_seq_cosim.vvp: rtl/anctri_seq.sv rtl/anctri_seq_cosim.sv scripts/build_rtl.sh
+	bash scripts/build_rtl.sh
+
+seq:
+	bash scripts/seq_bench.sh
+
+# ---------------------------------------------------------------- measurement tests
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------- main job
+# The 8-cycle burst and the energy bench at tt, from the schematic.
+burst: netlist rtl
+	signoff sim $(CONFIG) burst --corner tt --at vddh=3.3
+	signoff sim $(CONFIG) energy --corner tt
+	$(PYTHON) scripts/plot_burst.py $(SIM).burst/spec/burst/tt_vddh_3.3/burst.txt doc/burst_tt.png
+
+# ---------------------------------------------------------------- sign-off
+# Prints the pending list whatever the verdict, then passes the verdict on.
+signoff: netlist rtl
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+test: netlist rtl unit signoff
+
+clean:
+	rm -rf $(BUILD)

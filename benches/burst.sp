@@ -1,0 +1,50 @@
+ANCTRI burst bench, 8 cycles of 4-2-4-2 at mid trim codes
+* ======================================================================
+* burst.sp  8-cycle burst after a VDDL ramp, mid codes
+* ======================================================================
+* VDDH is up and VDDL at 0 when the run starts. VDDL then ramps to its
+* corner value, so the burst also shows that the clamp releases.
+
+.param code_up = 8
+.param code_dn = 8
+.param burst   = 8
+.param dwell   = 1
+.param vddd_on = 1
+.param t_ldo   = 50n
+.param t_lramp = 0.3u
+.param t_rst   = 0.4u
+.param t_start = 0.45u
+
+.include $ROOT/benches/include/rails.spice
+.include $ROOT/benches/include/fixture.spice
+.include $ROOT/benches/include/static_codes.spice
+.include $ROOT/benches/include/sequencer.spice
+.include $ROOT/spice/anctri_channel.spice
+
+Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
++ TRIM_UP0 TRIM_UP1 TRIM_UP2 TRIM_UP3 TRIM_DN0 TRIM_DN1 TRIM_DN2 TRIM_DN3
++ OUT VDDH VMID VDDL 0 anctri_channel
+
+.options method=gear
+.save v(OUT) v(VMID) v(VDDH)
+* nets of the devices that swing rail to rail, for scripts/stress_post.py
+.save v(xchan.xcore.pu_g) v(xchan.xcore.sn_g) v(xchan.xcore.sp_g) v(xchan.xcore.pd_g)
+.save v(xchan.xcore.xdrv_pu.n1) v(xchan.xcore.xdrv_sp.n1)
+.save v(xchan.xcore.xdrv_sn.n3) v(xchan.xcore.xdrv_pd.n3)
+.save v(xchan.xcore.pu_h) v(xchan.xcore.pu_hb) v(xchan.xcore.sn_h) v(xchan.xcore.sn_hb)
+.save v(xchan.xcore.sp_h) v(xchan.xcore.sp_hb) v(xchan.xcore.pd_h) v(xchan.xcore.pd_hb)
+.tran 0.5n 1.75u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata burst.txt v(OUT) v(VMID) v(VDDH)
+wrdata stress.txt v(OUT) v(VMID) v(VDDH) v(xchan.xcore.pu_g) v(xchan.xcore.sn_g)
++ v(xchan.xcore.sp_g) v(xchan.xcore.pd_g) v(xchan.xcore.xdrv_pu.n1) v(xchan.xcore.xdrv_sp.n1)
++ v(xchan.xcore.xdrv_sn.n3) v(xchan.xcore.xdrv_pd.n3) v(xchan.xcore.pu_h) v(xchan.xcore.pu_hb)
++ v(xchan.xcore.sn_h) v(xchan.xcore.sn_hb) v(xchan.xcore.sp_h) v(xchan.xcore.sp_hb)
++ v(xchan.xcore.pd_h) v(xchan.xcore.pd_hb)
+rusage all
+.endc
+.end
