@@ -3,17 +3,20 @@ ANCTRI burst bench, 8 cycles of 4-2-4-2 at mid trim codes
 * burst.sp  8-cycle burst after a VDDL ramp, mid codes
 * ======================================================================
 * VDDH is up and VDDL at 0 when the run starts. VDDL then ramps to its
-* corner value, so the burst also shows that the clamp releases.
+* corner value, so the burst also shows that the clamp releases. The
+* clamp's starved stages take up to 0.7 us to release after the ramp,
+* so the clock starts at 0.5 us and START comes at 1.15 us.
 
 .param code_up = 8
 .param code_dn = 8
 .param burst   = 8
 .param dwell   = 1
 .param vddd_on = 1
-.param t_ldo   = 50n
-.param t_lramp = 0.3u
-.param t_rst   = 0.4u
-.param t_start = 0.45u
+.param t_ldo   = 20n
+.param t_lramp = 0.2u
+.param t_clk   = 0.5u
+.param t_rst   = 1.1u
+.param t_start = 1.15u
 
 .include $ROOT/benches/include/rails.spice
 .include $ROOT/benches/include/fixture.spice
@@ -26,17 +29,21 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 + OUT VDDH VMID VDDL 0 anctri_channel
 
 .options method=gear
-.save v(OUT) v(VMID) v(VDDH)
+.save v(OUT) v(VMID) v(VDDH) v(xchan.xcore.hold_n)
 * nets of the devices that swing rail to rail, for scripts/stress_post.py
 .save v(xchan.xcore.pu_g) v(xchan.xcore.sn_g) v(xchan.xcore.sp_g) v(xchan.xcore.pd_g)
 .save v(xchan.xcore.xdrv_pu.n1) v(xchan.xcore.xdrv_sp.n1)
 .save v(xchan.xcore.xdrv_sn.n3) v(xchan.xcore.xdrv_pd.n3)
 .save v(xchan.xcore.pu_h) v(xchan.xcore.pu_hb) v(xchan.xcore.sn_h) v(xchan.xcore.sn_hb)
 .save v(xchan.xcore.sp_h) v(xchan.xcore.sp_hb) v(xchan.xcore.pd_h) v(xchan.xcore.pd_hb)
-.tran 0.5n 1.75u
+.tran 0.5n 2.3u
 
 .control
 run
+let half = v(vddh)[0]/2
+meas tran t_release when v(xchan.xcore.hold_n)=$&half rise=1 > /dev/null
+let release_ns = t_release*1e9
+echo "release_ns = $&release_ns"
 set wr_singlescale
 set wr_vecnames
 wrdata burst.txt v(OUT) v(VMID) v(VDDH)

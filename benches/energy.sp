@@ -9,11 +9,12 @@ ANCTRI energy bench, continuous 3-level then 2-level pulsing
 * (Y) can be read apart; the macro ties them together.
 
 .param vddd_on = 1
-.param t_ldo   = 50n
-.param t_lramp = 0.3u
-.param t_rst   = 0.4u
+.param t_ldo   = 20n
+.param t_lramp = 0.2u
+.param t_clk   = 0.5u
+.param t_rst   = 1.1u
 .param period  = 120n
-.param t_on1   = 0.45u
+.param t_on1   = 1.15u
 .param t_off1  = {t_on1 + 7*period}
 .param t_on2   = {t_off1 + 3*period}
 .param t_off2  = {t_on2 + 7*period}

@@ -7,13 +7,10 @@ ANCTRI power-on bench, VDDL ramps after VDDH
 * with codes 0 and 15. RST_N stays low throughout. The trim pins come
 * from the VDDL domain, so at code 15 they follow VDDL up.
 
-.param vddd_on = 1
-.param t_rst   = 1
 .param s0      = 2u
 .param seg     = 120u
 .param ramp    = 100u
 
-.include $ROOT/benches/include/fixture.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
 
@@ -45,7 +42,19 @@ Rn1 trim_src TRIM_DN1 1k
 Rn2 trim_src TRIM_DN2 1k
 Rn3 trim_src TRIM_DN3 1k
 
+* ---------------------------------------------------------------- element
+Cwire  OUT 0 0.5p
+Celem  OUT 0 2p
+
 * ---------------------------------------------------------------- sequencer inputs, idle
+* The clock gives ten cycles at the start and then stops, which is
+* enough for the sequencer in reset to assert the pull-down command
+* and keeps the 480 us run short.
+Vclk   clk_src 0 PULSE(0 {vdd} 2.5n 100p 100p 4.9n 10n 10)
+Rclk   clk_src CLK 50
+Cclk   CLK 0 5f
+Rrst   RST_N 0 1k
+Ren    EN 0 1k
 Rstart START 0 1k
 Rb0    BURST0 0 1k
 Rb1    BURST1 0 1k
@@ -60,7 +69,7 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 
 .options method=gear
 .save v(OUT) i(Vvddh) i(Vsense) i(Vvddl)
-.tran 10n {s0+4*seg}
+.tran 100n {s0+4*seg}
 
 * ---------------------------------------------------------------- figures
 * Through-current is the sum of the three supply currents, each taken
@@ -75,14 +84,14 @@ let n = 0
 while n < 4
   let ts = 2e-6 + n*120e-6
   let te = ts + 100e-6
-  meas tran vmax max v(out) from=$&ts to=$&te
+  meas tran vmax max v(out) from=$&ts to=$&te > /dev/null
   if vmax > out_max_v
     let out_max_v = vmax
   end
   let tw = ts
   while tw < te - 0.99e-6
     let tw2 = tw + 1e-6
-    meas tran qw integ itot from=$&tw to=$&tw2
+    meas tran qw integ itot from=$&tw to=$&tw2 > /dev/null
     if qw/1e-6 > through
       let through = qw/1e-6
     end

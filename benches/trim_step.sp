@@ -9,10 +9,11 @@ ANCTRI trim step bench, both banks over all 16 codes
 * the output idles at 0.
 
 .param vddd_on = 1
-.param t_ldo   = 50n
-.param t_lramp = 0.3u
-.param t_rst   = 0.4u
-.param t_first = 0.45u
+.param t_ldo   = 20n
+.param t_lramp = 0.2u
+.param t_clk   = 0.5u
+.param t_rst   = 1.1u
+.param t_first = 1.15u
 .param slot    = 400n
 
 .include $ROOT/benches/include/rails.spice
@@ -51,7 +52,7 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 
 .options method=gear
 .save v(OUT) v(VDDH)
-.tran 0.5n 6.9u
+.tran 0.5n 7.6u
 
 * ---------------------------------------------------------------- steps
 * Cycle 2 of each burst: the second rise through 3/4 VDDH is its
@@ -65,7 +66,7 @@ let k     = 0
 let maxup = 0
 let maxdn = 0
 while k < 16
-  let tk = 0.45e-6 + k*400e-9
+  let tk = 1.15e-6 + k*400e-9
   unlet tu
   unlet td
   meas tran tu when v(out)=$&hi rise=2 td=$&tk

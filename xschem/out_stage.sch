@@ -10,7 +10,7 @@ out_stage.sch  3-level output stage into the element
 T {The switch halves are mirror images. SWN alone makes 0 to VMID and
 SWP alone VDDH to VMID, so their widths hold the N to P current
 ratio at the same overdrive (Vgs from VDDH down to VDDH/2).
-Widths set 10-90% near 2 ns at tt into 2.5 pF.} -420 -480 0 0 0.2 0.2 {}
+Widths set 10-90% near 2 to 3 ns at tt into 2.5 pF.} -420 -480 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=PU_G}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=SWN_G}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=SWP_G}
@@ -20,15 +20,15 @@ C {iopin.sym} -300 -260 0 0 {name=p6 lab=VMID}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=VDDH}
 C {iopin.sym} -300 -180 0 0 {name=p8 lab=VSS}
 
-T {pull-up, 1.6 ns 10-90% tt
+T {pull-up, 2 ns 10-90% at tt
 6 um fingers} 40 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MPU l=0.5u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MPU l=0.5u w=18u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=PU_G}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=VDDH}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=VDDH}
 C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=OUT}
-T {pull-down, matches the pull-up} 40 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MPD l=0.6u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pull-down, 1/3 of the pull-up width} 40 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MPD l=0.6u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l5 lab=PD_G}
 C {lab_pin.sym} 20 70 0 1 {name=l6 lab=OUT}
 C {lab_pin.sym} 20 100 0 1 {name=l7 lab=VSS}

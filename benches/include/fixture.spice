@@ -1,9 +1,9 @@
 * ======================================================================
 * fixture.spice  supplies, load and inputs around one channel
 * ======================================================================
-* The including deck sets t_rst and vddd_on, feeds the rails itself or
-* through rails.spice, and drives START, BURST, DWELL and the trim pins
-* itself or through static_codes.spice.
+* The including deck sets t_clk (clock start), t_rst and vddd_on, feeds
+* the rails itself or through rails.spice, and drives START, BURST,
+* DWELL and the trim pins itself or through static_codes.spice.
 
 .func bit(c,k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
 
@@ -13,7 +13,7 @@ Celem  OUT 0 2p
 
 * ---------------------------------------------------------------- clock and control
 * 100 MHz with 100 ps edges through 50 ohm; levels follow VDDD.
-Vclk   clk_src 0  PULSE(0 {vdd*vddd_on} 2.5n 100p 100p 4.9n 10n)
+Vclk   clk_src 0  PULSE(0 {vdd*vddd_on} {t_clk} 100p 100p 4.9n 10n)
 Rclk   clk_src CLK 50
 Cclk   CLK 0 5f
 Vrst   rst_src 0   PWL(0 0 {t_rst} 0 {t_rst+0.2n} {vdd*vddd_on})

@@ -1,0 +1,89 @@
+=====================================
+ANCTRI design failures and their fixes
+=====================================
+
+Each note gives what failed, its cause and its fix, in the order met.
+
+1. Level shifter
+================
+
+1.1 No switching at low VDDL
+    A level shifter whose inputs were sg13_hv_nmos devices driven from VDDL
+    did not switch at ss_cold with VDDH 3.6 V and VDDL of 1.0 or 1.08 V, and
+    took 3.7 ns at ss_hot. The HV threshold (about 0.75 V at tt, higher
+    cold) left almost no overdrive. Fixed with sg13_lv_nmos inputs under an
+    sg13_hv_nmos cascode whose gate sits at VMID, which keeps the LV drain
+    below about 1.3 V. The shifter now switches at 0.94 V at ss_cold with
+    VDDH 3.6 V.
+
+1.2 Energy per transition
+    The first sizing took 0.23 pJ of VDDH per transition at tt against the
+    0.15 pJ budget. Most of it charges the latch nodes, so the cascode, hold
+    and dummy devices and the first driver stage were narrowed and the latch
+    PMOS lengthened (0.18 pJ at tt in the block bench). The budget is still
+    missed; see signoff/pending.
+
+2. Trim delay cell
+==================
+
+2.1 Slow OUTB edge
+    With an input inverter, the starved stage and one restoring inverter
+    making OUTB, OUTB fell in 0.3 to 0.86 ns whatever its size, because a
+    large inverter on a 0.25 V/ns ramp cannot sharpen it and its Miller
+    charge stalls the node. Fixed with a small restoring inverter and
+    keeper on the timing node followed by a separate OUTB driver; a Schmitt
+    stage or a keeper on the large inverter did not help.
+
+3. Power-on clamp
+=================
+
+3.1 Crowbar in the output inverters
+    Unstarved inverters after the detector drew 36 uA as a 1 us average on
+    the slow edge of the detector node. Fixed by starving every inverter.
+
+3.2 Power-up level
+    Starving on the side of the power-up level made HOLD lag VDDH and let
+    HOLD_N rise to 0.7 V during the VDDH ramp. Fixed by starving on the
+    opposite side and adding capacitors from VDDH to HOLD and from HOLD_N to
+    VSS.
+
+3.3 Shared starving device
+    One starving device shared by two inverters let the crowbar of one pull
+    the high level of the next off its rail, and the clamp stuck with HOLD
+    at 1.5 V drawing 4.3 uA. Fixed with one starving device per inverter.
+
+3.4 Chatter at release
+    A long parallel hysteresis PMOS coupled HOLD_N steps into the detector
+    node through its gate capacitance, and the slow loop chattered at
+    release with a 17 uA spike. Fixed with a load split in series and a
+    short bypass device gated from the first inverter.
+
+4. Benches and measurement
+==========================
+
+4.1 Run time of the burst bench
+    The first burst bench took 86 to 120 s of CPU. Its 1.5 us of idle
+    power-up with the 100 MHz clock alone cost 28 s. VDDH and VMID now stand
+    at their values at the operating point and VDDL ramps over 0.2 us, and
+    the time step is 0.5 ns with gear integration.
+
+4.2 Trapezoidal integration
+    Trapezoidal integration read HD2 1.6 dB away from gear integration at
+    0.2 and 0.5 ns steps, which agreed within 0.02 dB. Every channel bench
+    uses gear.
+
+4.3 A netlist .meas with d_cosim
+    A .meas line in the netlist made ngspice set the co-simulation up a
+    second time; Icarus refused ("already run") and the sequencer stood
+    still. Measures now run in .control.
+
+4.4 $ROOT inside included files
+    The trim bench builds its own decks, in which ngspice reads includes
+    itself, so $ROOT inside an included file was not replaced and the
+    co-simulation image was not found. ngspice still exited with 0. The
+    script now inlines the project's includes and fails a run whose log
+    shows a co-simulation error.
+
+4.5 Measure lines taken for figures
+    ngspice prints every meas result as name = value, which the runners
+    read as figures. Block benches send meas output to /dev/null.
