@@ -75,12 +75,18 @@ def read_wrdata(path: str | Path) -> Waveform:
     if bad.size:
         raise WaveformError(f"{path}: line {bad[0] + 2} holds NaN or infinity")
 
-    columns = {name: data[:, names.index(name)] for name in COLUMNS}
-    time = columns["time"]
-    stalled = np.flatnonzero(np.diff(time) <= 0)
-    if stalled.size:
-        raise WaveformError(f"{path}: time does not increase at line {stalled[0] + 3}")
-    return Waveform(time, columns["v(out)"], columns["v(vmid)"], columns["v(vddh)"], str(path))
+    # ngspice can print two timepoints closer than its digits resolve, so
+    # a repeated time keeps its first row; time that goes back is an error.
+    time = data[:, names.index("time")]
+    backwards = np.flatnonzero(np.diff(time) < 0)
+    if backwards.size:
+        raise WaveformError(f"{path}: time goes back at line {backwards[0] + 3}")
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    if np.count_nonzero(keep) < 2:
+        raise WaveformError(f"{path}: fewer than two distinct times")
+    columns = {name: data[keep, names.index(name)] for name in COLUMNS}
+    return Waveform(columns["time"], columns["v(out)"], columns["v(vmid)"], columns["v(vddh)"],
+                    str(path))
 
 
 # ---------------------------------------------------------------- crossings

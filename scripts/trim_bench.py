@@ -112,9 +112,16 @@ def header_at(text: str, temperature: float | None) -> str:
     return text
 
 
-def trim(channel: Channel, tag: str):
-    result = search(lambda up, dn: channel.run(up, dn, tag)["hd2_dbc"], start=MID)
-    return result, channel.figures[(tag, *result.pair)], channel.figures[(tag, *MID)]
+def trim(channel: Channel, tag: str, start=MID):
+    result = search(lambda up, dn: channel.run(up, dn, tag)["hd2_dbc"], start=start)
+    return result, channel.figures[(tag, *result.pair)], channel.figures[(tag, *start)]
+
+
+def start_pair(text: str):
+    match = re.fullmatch(r"\s*(\d+)\s*,\s*(\d+)\s*", text)
+    if not match:
+        raise BenchError(f"start pair '{text}' is not UP,DN")
+    return int(match.group(1)), int(match.group(2))
 
 
 # ---------------------------------------------------------------- main
@@ -122,7 +129,10 @@ def main() -> int:
     parser = argparse.ArgumentParser(description="Trim search on the whole channel.")
     parser.add_argument("--held", action="store_true",
                         help="choose the codes at 27 C, then measure at the corner's temperature")
+    parser.add_argument("--start", default=os.environ.get("ANCTRI_TRIM_START", "8,8"),
+                        help="first code pair UP,DN (default mid codes, or $ANCTRI_TRIM_START)")
     options = parser.parse_args()
+    start = start_pair(options.start)
 
     work = Path(environment("SIGNOFF_DIR")) / "trim"
     header = Path(environment("SIGNOFF_HEADER")).read_text()
@@ -132,7 +142,7 @@ def main() -> int:
 
     if options.held:
         channel = Channel(work, header_at(header, 27.0), netlist)
-        result, chosen, _ = trim(channel, "at27")
+        result, chosen, _ = trim(channel, "at27", start)
         channel.header = header
         held = channel.run(*result.pair, "held")
         figures = {
@@ -144,10 +154,12 @@ def main() -> int:
         }
     else:
         channel = Channel(work, header, netlist)
-        result, chosen, before = trim(channel, "trim")
+        result, chosen, before = trim(channel, "trim", start)
         figures = {
             "hd2_dbc":        chosen["hd2_dbc"],
             "hd2_before_dbc": before["hd2_dbc"],
+            "start_up":       start[0],
+            "start_dn":       start[1],
             "hd3_dbc":        chosen["hd3_dbc"],
             "edge_ns":        chosen["edge_ns"],
             "dsw_ns":         chosen["dsw_ns"],

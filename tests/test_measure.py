@@ -208,6 +208,17 @@ def test_missing_file_fails(tmp_path):
         read_wrdata(tmp_path / "burst.txt")
 
 
+def test_repeated_time_keeps_first_row(tmp_path):
+    # ngspice prints timepoints closer than its digits as equal times
+    path = write_wrdata(tmp_path / "burst.txt", burst(shift={"swp": 0.5e-9}))
+    lines = path.read_text().splitlines(keepends=True)
+    lines.insert(501, lines[500])
+    path.write_text("".join(lines))
+    wave = read_wrdata(path)
+    assert np.all(np.diff(wave.time) > 0)
+    assert measure_burst(wave).dsw_ns == pytest.approx(0.5, abs=0.02)
+
+
 # ---------------------------------------------------------------- post script
 
 def run_post(folder, *arguments):

@@ -26,8 +26,16 @@ Aseq_out [seq_pu seq_swn seq_swp seq_pd_n seq_busy]
 +        [seq_pu_a seq_swn_a seq_swp_a seq_pd_n_a seq_busy_a] seq_dac
 
 * ---------------------------------------------------------------- output buffers
-Xseq_pu   PU_CMD   seq_pu_a   VDDD 0 sg13g2_buf_2
-Xseq_swn  SWN_CMD  seq_swn_a  VDDD 0 sg13g2_buf_2
-Xseq_swp  SWP_CMD  seq_swp_a  VDDD 0 sg13g2_buf_2
-Xseq_pd   PD_CMD_N seq_pd_n_a VDDD 0 sg13g2_buf_2
-Xseq_busy BUSY     seq_busy_a VDDD 0 sg13g2_buf_2
+* The 200 ohm stands for the output resistance of the sequencer's last
+* stage. Without it the bridge's ideal edge into the buffer stopped a
+* run with 'timestep too small' at ff_hot.
+Rseq_pu   seq_pu_a   seq_pu_b   200
+Rseq_swn  seq_swn_a  seq_swn_b  200
+Rseq_swp  seq_swp_a  seq_swp_b  200
+Rseq_pd   seq_pd_n_a seq_pd_n_b 200
+Rseq_busy seq_busy_a seq_busy_b 200
+Xseq_pu   PU_CMD   seq_pu_b   VDDD 0 sg13g2_buf_2
+Xseq_swn  SWN_CMD  seq_swn_b  VDDD 0 sg13g2_buf_2
+Xseq_swp  SWP_CMD  seq_swp_b  VDDD 0 sg13g2_buf_2
+Xseq_pd   PD_CMD_N seq_pd_n_b VDDD 0 sg13g2_buf_2
+Xseq_busy BUSY     seq_busy_b VDDD 0 sg13g2_buf_2
