@@ -11,7 +11,7 @@ CELLS   := trim_delay ls_dyn drv_pgate drv_ngate out_stage por_clamp
 NETLIST := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SIM     := $(BUILD)/signoff/anctri.sim
 
-.PHONY: all netlist rtl seq unit burst energy signoff pending test clean
+.PHONY: all netlist rtl seq unit burst trim-step signoff pending test clean
 
 all: netlist rtl
 
@@ -42,6 +42,11 @@ burst: netlist rtl
 	signoff sim $(CONFIG) burst --corner tt --at vddh=3.3
 	signoff sim $(CONFIG) energy --corner tt
 	$(PYTHON) scripts/plot_burst.py $(SIM).burst/spec/burst/tt_vddh_3.3/burst.txt doc/burst_tt.png
+
+# ---------------------------------------------------------------- datasheet curves
+trim-step: netlist rtl
+	signoff sim $(CONFIG) trim_step --corner tt
+	$(PYTHON) scripts/plot_trim_step.py $(SIM).trim_step/spec/trim_step/tt/run.log doc/trim_step_tt.png
 
 # ---------------------------------------------------------------- sign-off
 # Prints the pending list whatever the verdict, then passes the verdict on.

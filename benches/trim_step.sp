@@ -69,10 +69,12 @@ while k < 16
   let tk = 1.15e-6 + k*400e-9
   unlet tu
   unlet td
-  meas tran tu when v(out)=$&hi rise=2 td=$&tk
-  meas tran td when v(out)=$&lo fall=2 td=$&tk
+  meas tran tu when v(out)=$&hi rise=2 td=$&tk > /dev/null
+  meas tran td when v(out)=$&lo fall=2 td=$&tk > /dev/null
   let du = (tu - tk)*1e9
   let dd = (td - tk)*1e9
+  echo "up_delay_$&k = $&du"
+  echo "dn_delay_$&k = $&dd"
   if k > 0
     let su = du - prevu
     let sd = dd - prevd

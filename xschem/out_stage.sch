@@ -8,8 +8,8 @@ T {======================================================================
 out_stage.sch  3-level output stage into the element
 ======================================================================} -420 -560 0 0 0.3 0.3 {}
 T {The switch halves are mirror images. SWN alone makes 0 to VMID and
-SWP alone VDDH to VMID, so their widths hold the N to P current
-ratio at the same overdrive (Vgs from VDDH down to VDDH/2).
+SWP alone VDDH to VMID, both ending at an overdrive of VDDH/2 less a
+body-raised threshold, so the width ratio matches their tails.
 Widths set 10-90% near 2 to 3 ns at tt into 2.5 pF.} -420 -480 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=PU_G}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=SWN_G}
@@ -40,9 +40,10 @@ C {lab_pin.sym} 280 100 0 0 {name=l9 lab=SWN_G}
 C {lab_pin.sym} 320 70 0 1 {name=l10 lab=OUT}
 C {lab_pin.sym} 320 100 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 320 130 0 1 {name=l12 lab=VMID}
-T {switch P half, VDDH to VMID
-3.3 x the N half} 340 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MSP l=0.5u w=33u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {switch P half, VDDH to VMID, 4.3 x the N half:
+its tail into VMID, slowed by body effect
+at ss_cold, sets the width} 340 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MSP l=0.5u w=43u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l13 lab=SWP_G}
 C {lab_pin.sym} 320 -330 0 1 {name=l14 lab=OUT}
 C {lab_pin.sym} 320 -300 0 1 {name=l15 lab=VDDH}
