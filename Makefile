@@ -11,7 +11,7 @@ CELLS   := trim_delay ls_dyn drv_pgate drv_ngate out_stage por_clamp
 NETLIST := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SIM     := $(BUILD)/signoff/anctri.sim
 
-.PHONY: all netlist rtl seq unit burst trim-step signoff pending test clean
+.PHONY: all netlist rtl seq synth unit burst trim-step trim-drift signoff pending test clean
 
 all: netlist rtl
 
@@ -32,6 +32,10 @@ $(BUILD)/rtl/anctri_seq_cosim.vvp: rtl/anctri_seq.sv rtl/anctri_seq_cosim.sv scr
 seq:
 	bash scripts/seq_bench.sh
 
+# Synthesis in Yosys must map the sequencer with flip-flops and no latch.
+synth:
+	yosys -q -p 'read_slang rtl/anctri_seq.sv; synth -top anctri_seq; select -assert-none t:$$_DLATCH_* t:$$dlatch; select -assert-min 20 t:$$_DFF*'
+
 # ---------------------------------------------------------------- measurement tests
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -48,6 +52,17 @@ trim-step: netlist rtl
 	signoff sim $(CONFIG) trim_step --corner tt
 	$(PYTHON) scripts/plot_trim_step.py $(SIM).trim_step/spec/trim_step/tt/run.log doc/trim_step_tt.png
 
+# ---------------------------------------------------------------- recorded runs
+# Design review R12: the trim search at tt started two codes away from
+# the pair it chooses from mid codes. The record is committed.
+DRIFT_START ?= 10,8
+
+trim-drift: netlist rtl
+	@mkdir -p doc/records
+	ANCTRI_TRIM_START=$(DRIFT_START) signoff sim $(CONFIG) trim --corner tt --samples 0
+	{ echo "trim search at tt from $(DRIFT_START), schematic"; \
+	  cat $(SIM).trim/spec/trim/tt/command.log; } > doc/records/trim_drift_tt.txt
+
 # ---------------------------------------------------------------- sign-off
 # Prints the pending list whatever the verdict, then passes the verdict on.
 signoff: netlist rtl
@@ -57,7 +72,7 @@ signoff: netlist rtl
 pending:
 	@cat signoff/pending
 
-test: netlist rtl unit signoff
+test: netlist rtl synth unit signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -60,7 +60,8 @@ Xpor    VDDL hold hold_n VDDH VSS por_clamp
 
 * ---------------------------------------------------------------- estimated wire loads
 * Gate nets run from the driver row to the output devices, the hold
-* pair along all four paths, VMID and OUT across the output stage.
+* pair along all four paths, VMID and OUT across the output stage, and
+* the trim pins from the macro's edge to the two banks.
 Xw_pu_g   pu_g   VSS cparasitic C=8f
 Xw_sn_g   sn_g   VSS cparasitic C=8f
 Xw_sp_g   sp_g   VSS cparasitic C=8f
@@ -73,4 +74,12 @@ Xw_pu_hb  pu_hb  VSS cparasitic C=2f
 Xw_sn_hb  sn_hb  VSS cparasitic C=2f
 Xw_sp_hb  sp_hb  VSS cparasitic C=2f
 Xw_pd_h   pd_h   VSS cparasitic C=2f
+Xw_trim_up0 TRIM_UP0 VSS cparasitic C=10f
+Xw_trim_up1 TRIM_UP1 VSS cparasitic C=10f
+Xw_trim_up2 TRIM_UP2 VSS cparasitic C=10f
+Xw_trim_up3 TRIM_UP3 VSS cparasitic C=10f
+Xw_trim_dn0 TRIM_DN0 VSS cparasitic C=10f
+Xw_trim_dn1 TRIM_DN1 VSS cparasitic C=10f
+Xw_trim_dn2 TRIM_DN2 VSS cparasitic C=10f
+Xw_trim_dn3 TRIM_DN3 VSS cparasitic C=10f
 .ends anctri_core

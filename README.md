@@ -94,7 +94,7 @@ The two commands are given below.
 | Command | What it runs |
 |---|---|
 | `make burst` | The main job: the 8-cycle 4-2-4-2 burst at tt, printing HD2, HD3, the edge time and the device stress, then the energy bench at tt, and doc/burst_tt.png |
-| `make test` | What CI runs: xschem netlists and the Icarus image of the sequencer from source, the measurement tests (pytest), then `signoff run` on the whole configuration, and signoff/pending |
+| `make test` | What CI runs: xschem netlists and the Icarus image of the sequencer from source, a Yosys synthesis of the sequencer that must map to flip-flops with no latch, the measurement tests (pytest), then `signoff run` on the whole configuration, and signoff/pending |
 
 The benches are listed in the table below. All of them start with VDDH and VMID up and VDDL at 0, ramp VDDL, and only then pulse, so every channel run also shows that the clamp releases.
 
@@ -109,6 +109,8 @@ The benches are listed in the table below. All of them start with VDDH and VMID 
 | seq | scripts/seq_bench.sh | Self-checking Icarus bench of the sequencer with its reset test |
 
 HD2 and HD3 are single-bin DFTs over the four middle cycles of the 8-cycle burst (anctri/measure.py), with tests of known answer in tests/. The block benches in benches/blocks/ run one leaf cell at one corner with `scripts/block_run.sh DECK CORNER [VDDH]`.
+
+Longer runs are make targets whose results are committed: `make trim-step` draws doc/trim_step_tt.png, and `make trim-drift` records in doc/records/ a trim search at tt started two codes away from the pair chosen from mid codes.
 
 The faults found in the plan, and the test or run that covers each, are in doc/design_review.rst. Each design failure met is noted in doc/failures.rst.
 
