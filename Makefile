@@ -55,7 +55,7 @@ trim-step: netlist rtl
 # ---------------------------------------------------------------- recorded runs
 # Design review R12: the trim search at tt started two codes away from
 # the pair it chooses from mid codes. The record is committed.
-DRIFT_START ?= 10,8
+DRIFT_START ?= 10,7
 
 trim-drift: netlist rtl
 	@mkdir -p doc/records

@@ -28,14 +28,16 @@ unless a row says otherwise, and each names the bench that made it.
      - Four one-hot commands, trim in VDDL delay cells, budget
        0.35 X + Y <= 0.15 E_L.
      - ``energy`` bench at tt, printing ``x_pj`` and ``y_pj`` beside the ratio.
-     - Covered. Ratio met; X over its 1.5 pJ budget (see section 3).
+     - Covered. Ratio 0.61 at tt; X 2.17 pJ is over its 1.5 pJ budget, Y
+       2.16 pJ within its 2.5 pJ (section 3).
    * - R2
      - Dsw of 0.42 ns at ss_hot from slow current-limited switch gate ramps.
      - serious
      - Fast drivers in both directions, identical VDDL delay cells on all
        four paths.
      - ``trim`` bench prints ``dsw_ns`` and ``dpn_ns`` at every corner.
-     - Covered.
+     - Covered. At the chosen codes Dsw lies between -0.16 and -0.05 ns
+       over the four corners.
    * - R3
      - Dsw near 1 ns at the skewed corners sf and fs, which sign-off does not
        run.
@@ -51,8 +53,8 @@ unless a row says otherwise, and each names the bench that made it.
        150 CPU-minutes in all.
      - ``trim`` and ``held`` print ``runs`` and ``cpu_s``; .ci/run prints its
        wall time.
-     - Covered. One channel run takes longer than the 60 s budget (see
-       section 3).
+     - Covered. The searches take 5 to 8 runs; one channel run takes 97 to
+       125 s against the 60 s budget (section 3).
    * - R5
      - Every HV gate sees 3.6 V at the top of the VDDH range, 0.3 V over its
        rating.
@@ -60,7 +62,7 @@ unless a row says otherwise, and each names the bench that made it.
      - Rated lengths for every device that sees VDDH; the datasheet states
        the exceedance.
      - ``burst`` bench prints ``vgs_max_v``, ``vgd_max_v`` and ``vds_max_v``.
-     - Covered.
+     - Covered. The largest |VGS| is 3.75 V, at ff_hot with VDDH 3.6 V.
    * - R6
      - With VDDD at 0 every command sat at 0 and OUT floated; just above the
        clamp's release the level shifters had too little overdrive.
@@ -77,7 +79,7 @@ unless a row says otherwise, and each names the bench that made it.
      - serious
      - Hysteresis and starved stages, at most 6 uA for the clamp.
      - ``por`` bench, 100 us VDDL ramp, every corner, codes 0 and 15.
-     - Covered.
+     - Covered. At most 2.97 uA (ff_hot) for the whole channel.
    * - R8
      - A one-phase dwell reached only 42 to 73% of VMID.
      - serious
@@ -97,7 +99,8 @@ unless a row says otherwise, and each names the bench that made it.
      - minor
      - Step of 0.12 to 0.15 ns, range of at least 0.84 ns.
      - ``trim_step`` prints all 15 steps of each bank.
-     - Covered.
+     - Covered. Steps of 0.11 to 0.154 ns and ranges of at least 0.90 ns
+       at tt.
    * - R11
      - VMID on its 10 nF stays above a fast-falling VDDH and forward-biases
        the switch PMOS junction.
@@ -147,4 +150,29 @@ It was checked by simulation and entered here with its outcome.
 
 The plan's budgets are targets, not rows of the specification. The ones
 missed are kept in signoff/pending under the project's own keys, with the
-figure and the bench that made it.
+figure and the bench that made it, and are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Budget
+     - Target
+     - Figure
+     - Bench
+   * - X, PU and PD paths with level shifters, tt
+     - at most 1.5 pJ per cycle
+     - 2.17 pJ
+     - ``energy``
+   * - Level shifter, per transition, tt
+     - at most 0.15 pJ
+     - 0.18 pJ
+     - ``benches/blocks/ls_dyn_release.sp``
+   * - One 8-cycle channel run, one core
+     - at most 60 s
+     - 97 to 125 s
+     - ``burst`` (``cpu_s``), ``trim`` (``run_cpu_max_s``)
+
+The run time was read with eight runs sharing the eight cores, so a lone
+run takes less; 56 s was read for a lone run of an earlier version with
+stand-in delay cells.

@@ -106,10 +106,13 @@ Each note gives what failed, its cause and its fix, in the order met.
     0.5 us, and the burst bench prints the release time.
 
 5.6 Timestep too small in the sequencer buffers
-    At ff_hot, and once at tt with VDDH 3.6 V, ngspice stopped with
-    'timestep too small' at the input of a kit buffer driven straight from a
-    dac_bridge. A 200 ohm resistor now stands for the output resistance of
-    the sequencer's last stage, and the runs complete.
+    At ff_hot, once at tt with VDDH 3.6 V and once in a mismatch sample,
+    ngspice stopped with 'timestep too small' at the input of a kit buffer
+    driven from a dac_bridge, first straight and then through 200 ohm. The
+    bridge now drives through 1 kohm into 10 fF of wire, which stand for
+    the sequencer's last stage and its route. The trim bench, whose
+    searches make many runs, also makes a run that stops this way once more
+    at a tenth of the relative tolerance and prints how often it did.
 
 5.7 Timestep too small at a trim pin
     The held search at ff_hot stopped at codes 9 and 8 with 'timestep too

@@ -44,6 +44,7 @@ class Channel:
         self.header = header
         self.netlist = netlist
         self.runs = 0
+        self.retries = 0
         self.cpu = []
         self.figures = {}
         kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -59,22 +60,38 @@ class Channel:
                 raise BenchError(f"{DECK} has {count} lines setting {name}")
         return f"{title}\n{self.header}\n.include {self.netlist}\n{expand(body)}"
 
-    def run(self, up: int, dn: int, tag: str) -> dict:
-        folder = self.work / f"{tag}_{up:02d}_{dn:02d}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(self.spiceinit)
-        (folder / "run.sp").write_text(self.deck(up, dn))
-
+    def simulate(self, folder: Path, deck: str) -> tuple[bool, str]:
+        (folder / "run.sp").write_text(deck)
         before = child_cpu()
         with open(folder / "run.log", "w") as log:
             status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT).returncode
         self.cpu.append(child_cpu() - before)
-        self.runs += 1
         text = (folder / "run.log").read_text(errors="replace")
-        failed = re.search(r"^\s*Error\b|Unable to open|mismatched XSPICE", text,
-                           flags=re.MULTILINE | re.IGNORECASE)
-        if status != 0 or failed:
+        failed = re.search(r"^\s*Error\b|Unable to open|mismatched XSPICE|Timestep too small",
+                           text, flags=re.MULTILINE | re.IGNORECASE)
+        return status == 0 and not failed, text
+
+    def run(self, up: int, dn: int, tag: str) -> dict:
+        folder = self.work / f"{tag}_{up:02d}_{dn:02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(self.spiceinit)
+
+        # A run that stops on 'timestep too small' is made once more at a
+        # tenth of the relative tolerance; any other failure, or a second
+        # one, fails the bench.
+        deck = self.deck(up, dn)
+        passed, text = self.simulate(folder, deck)
+        if not passed and "timestep too small" in text.lower():
+            self.retries += 1
+            (folder / "run.log").rename(folder / "first_run.log")
+            tighter, count = re.subn(r"^\.options method=gear\s*$", ".options method=gear reltol=1e-4",
+                                     deck, flags=re.MULTILINE)
+            if count != 1:
+                raise BenchError(f"{DECK} has {count} '.options method=gear' lines")
+            passed, text = self.simulate(folder, tighter)
+        self.runs += 1
+        if not passed:
             raise BenchError(f"ngspice failed at codes {up}, {dn}: see {folder / 'run.log'}")
 
         try:
@@ -170,6 +187,7 @@ def main() -> int:
             "runs":           channel.runs,
             "search_centre":  int(result.stop == "centre"),
         }
+    figures["numeric_retries"] = channel.retries
     figures["run_cpu_max_s"] = max(channel.cpu)
     figures["cpu_s"] = sum(channel.cpu)
 

@@ -26,14 +26,20 @@ Aseq_out [seq_pu seq_swn seq_swp seq_pd_n seq_busy]
 +        [seq_pu_a seq_swn_a seq_swp_a seq_pd_n_a seq_busy_a] seq_dac
 
 * ---------------------------------------------------------------- output buffers
-* The 200 ohm stands for the output resistance of the sequencer's last
-* stage. Without it the bridge's ideal edge into the buffer stopped a
-* run with 'timestep too small' at ff_hot.
-Rseq_pu   seq_pu_a   seq_pu_b   200
-Rseq_swn  seq_swn_a  seq_swn_b  200
-Rseq_swp  seq_swp_a  seq_swp_b  200
-Rseq_pd   seq_pd_n_a seq_pd_n_b 200
-Rseq_busy seq_busy_a seq_busy_b 200
+* The 1 kohm and 10 fF stand for the output resistance of the
+* sequencer's last stage and its wire to the buffer. With the bridge's
+* edge straight into the buffer gate, or through 200 ohm alone, runs
+* stopped now and then with 'timestep too small' on that node.
+Rseq_pu   seq_pu_a   seq_pu_b   1k
+Rseq_swn  seq_swn_a  seq_swn_b  1k
+Rseq_swp  seq_swp_a  seq_swp_b  1k
+Rseq_pd   seq_pd_n_a seq_pd_n_b 1k
+Rseq_busy seq_busy_a seq_busy_b 1k
+Xwseq_pu   seq_pu_b   0 cparasitic C=10f
+Xwseq_swn  seq_swn_b  0 cparasitic C=10f
+Xwseq_swp  seq_swp_b  0 cparasitic C=10f
+Xwseq_pd   seq_pd_n_b 0 cparasitic C=10f
+Xwseq_busy seq_busy_b 0 cparasitic C=10f
 Xseq_pu   PU_CMD   seq_pu_b   VDDD 0 sg13g2_buf_2
 Xseq_swn  SWN_CMD  seq_swn_b  VDDD 0 sg13g2_buf_2
 Xseq_swp  SWP_CMD  seq_swp_b  VDDD 0 sg13g2_buf_2
