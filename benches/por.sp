@@ -67,7 +67,9 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 + TRIM_UP0 TRIM_UP1 TRIM_UP2 TRIM_UP3 TRIM_DN0 TRIM_DN1 TRIM_DN2 TRIM_DN3
 + OUT VDDH VMID_PIN VDDL 0 anctri_channel
 
-.options method=gear
+* The long steps of this run need the tighter tolerance: at the default
+* one, ss_cold stopped with 'timestep too small' as the clamp released.
+.options method=gear reltol=1e-4
 .save v(OUT) i(Vvddh) i(Vsense) i(Vvddl)
 .tran 100n {s0+4*seg}
 

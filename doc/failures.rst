@@ -120,11 +120,18 @@ Each note gives what failed, its cause and its fix, in the order met.
     through the bench's 1 kohm. The trim pins now carry the estimated wire
     load of their route to the banks (10 fF each), and the run completes.
 
-5.8 Repeated timepoints
+5.8 Timestep too small in the power-on bench
+    The por bench at ss_cold stopped with 'timestep too small' at SWP_CMD
+    as the clamp released, 89 us into a VDDL ramp, with 100 ns steps at the
+    default relative tolerance. The bench now runs at a relative tolerance
+    of 1e-4, which completes at every corner (35 s a run), where 20 ns
+    steps at the default tolerance also completed but took 98 s.
+
+5.9 Repeated timepoints
     ngspice printed two timepoints closer than its digits resolve as one
     time, and the waveform reader rejected the file. The reader keeps the
     first of equal times and still fails on time that goes back.
 
-5.9 Measure lines taken for figures
+5.10 Measure lines taken for figures
     ngspice prints every meas result as name = value, which the runners
     read as figures. Block benches send meas output to /dev/null.

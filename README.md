@@ -2,7 +2,7 @@
 
 ANCTRI is a transmit-channel hard macro for a wearable 3D ultrasound patch. Each channel is a 3-level CMUT pulser in IHP SG13G2 that sits under one 250 um element of a 2D array. It steps the element through 0, VMID, VDDH, VMID and 0 in twelve 10 ns phases per 8.33 MHz cycle, and the charge it takes from the mid rail on the way up is returned on the way down, so in 3-level mode VDDH supplies about half of the 2-level energy. A 4-bit trim bank beside the pull-up and another beside the pull-down move the rise and fall edges against the switch edges, and the channel's main figure is the second harmonic (HD2) of the transmitted burst after production trim.
 
-This version is the first cut of the whole channel on schematics: every leaf cell is drawn in xschem on the kit's sg13_hv and sg13_lv devices, the channel is SPICE above them, and a SystemVerilog sequencer runs it through co-simulation in every channel bench. The layout, the real-number model and production trim are not built yet (section 7).
+This version is the first cut of the whole channel on schematics. Every leaf cell is drawn in xschem on the kit's sg13_hv and sg13_lv devices, the channel is SPICE above them, and a SystemVerilog sequencer runs it through co-simulation in every channel bench. The layout, the real-number model and production trim are not built yet (section 7).
 
 ## 1. Block diagram
 
@@ -36,8 +36,8 @@ The leaf cells are listed in the table below.
 
 | Cell | Domain | Function |
 |---|---|---|
-| `trim_delay` | VDDL | Delays the turn-on edge through a starved node loaded by a base and a 1, 2, 4, 8 bank of cap_cmim units; the turn-off edge passes fast |
-| `ls_dyn` | VDDH | Latching level shifter with LV inputs under a cascode at VMID; HOLD forces it and cuts its stacks, so it draws no current while held |
+| `trim_delay` | VDDL | Delays the turn-on edge through a starved node loaded by a base and a 1, 2, 4, 8 bank of cap_cmim units, and passes the turn-off edge fast |
+| `ls_dyn` | VDDH | Latching level shifter with LV inputs under a cascode at VMID. HOLD forces it and cuts its stacks, so it draws no current while held |
 | `drv_pgate` | VDDH | Two-stage driver of the pull-up and SWP gates, forced off by HOLD |
 | `drv_ngate` | VDDH | Three-stage driver of the SWN and pull-down gates, forced off (SWN) or on (pull-down) by the hold pair |
 | `out_stage` | VDDH | sg13_hv PMOS pull-up, NMOS pull-down, and the switch to VMID as an NMOS half (0 to VMID) and a PMOS half (VDDH to VMID) with separate gates |
@@ -77,7 +77,7 @@ The trimmed steps move with the bank code as below (`make trim-step`, schematic,
 
 ## 4. Operation
 
-A rising edge of START starts a burst when EN is high. In each 120 ns cycle the output dwells d phases at VMID on the way up, 6 - d at VDDH, d at VMID on the way down and 6 - d at 0; DWELL 1 gives the 4-2-4-2 pattern, whose third harmonic is nominally zero, and DWELL 0 a 2-level square wave. Break-before-make is made from both clock edges: a command is withdrawn on the rising edge and the next one asserted on the falling edge, 5 ns later. Each device turns on after its trim delay (about 2.5 ns at mid code, tt) and turns off without it, so the dead time at the output stays positive.
+A rising edge of START starts a burst when EN is high. In each 120 ns cycle the output dwells d phases at VMID on the way up, 6 - d at VDDH, d at VMID on the way down and 6 - d at 0. DWELL 1 gives the 4-2-4-2 pattern, whose third harmonic is nominally zero, and DWELL 0 gives a 2-level square wave. Break-before-make is made from both clock edges, so a command is withdrawn on the rising edge and the next one is asserted on the falling edge, 5 ns later. Each device turns on after its trim delay (about 2.5 ns at mid code, tt) and turns off without it, so the dead time at the output stays positive.
 
 The clamp holds the pull-down on and the other three devices off while VDDL is below its release voltage, which lies between 0.83 and 1.04 V over the corners with about 80 mV of hysteresis. Its starved stages release the channel 0.35 to 0.7 us after VDDL has reached its value, so a burst must not be started earlier than 1 us after VDDL is up.
 
@@ -87,7 +87,7 @@ At VDDH of 3.6 V every HV gate sees up to 3.6 V, 0.3 V above the kit's 3.3 V rat
 
 ## 5. Verification
 
-`signoff` is the sign-off command that this project needs; it is installed on the machine and is not part of the project. It runs the benches of signoff/anctri.toml at every corner and mismatch sample the locked limits name, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending with their best figure and reason, and CI prints that list.
+`signoff` is the sign-off command that this project needs. It is installed on the machine and is not part of the project. It runs the benches of signoff/anctri.toml at every corner and mismatch sample the locked limits name, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending with their best figure and reason, and CI prints that list.
 
 The two commands are given below.
 
