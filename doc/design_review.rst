@@ -28,7 +28,7 @@ unless a row says otherwise, and each names the bench that made it.
      - Four one-hot commands, trim in VDDL delay cells, budget
        0.35 X + Y <= 0.15 E_L.
      - ``energy`` bench at tt, printing ``x_pj`` and ``y_pj`` beside the ratio.
-     - Covered. Ratio 0.61 at tt; X 2.17 pJ is over its 1.5 pJ budget, Y
+     - Covered. Ratio 0.61 at tt. X at 2.17 pJ is over its 1.5 pJ budget, Y
        2.16 pJ within its 2.5 pJ (section 3).
    * - R2
      - Dsw of 0.42 ns at ss_hot from slow current-limited switch gate ramps.
@@ -36,7 +36,7 @@ unless a row says otherwise, and each names the bench that made it.
      - Fast drivers in both directions, identical VDDL delay cells on all
        four paths.
      - ``trim`` bench prints ``dsw_ns`` and ``dpn_ns`` at every corner.
-     - Covered. At the chosen codes Dsw lies between -0.16 and -0.05 ns
+     - Covered. At the chosen codes Dsw lies between -0.14 and -0.05 ns
        over the four corners.
    * - R3
      - Dsw near 1 ns at the skewed corners sf and fs, which sign-off does not
@@ -53,8 +53,9 @@ unless a row says otherwise, and each names the bench that made it.
        150 CPU-minutes in all.
      - ``trim`` and ``held`` print ``runs`` and ``cpu_s``; .ci/run prints its
        wall time.
-     - Covered. The searches take 5 to 8 runs; one channel run takes 97 to
-       125 s against the 60 s budget (section 3).
+     - Covered. The searches take 5 to 8 runs, and CI took 147 CPU-minutes
+       (25 minutes on 8 cores). One channel run takes 97 to 173 s against
+       the 60 s budget (section 3).
    * - R5
      - Every HV gate sees 3.6 V at the top of the VDDH range, 0.3 V over its
        rating.
@@ -112,10 +113,10 @@ unless a row says otherwise, and each names the bench that made it.
      - A search can drift along equal code differences and raise HD3.
      - minor
      - Four-neighbour search preferring the code sum nearest 16.
-     - ``tests/test_trim.py`` (flat valley, start two codes away); a
-       recorded channel run started two codes away.
-     - Search logic covered by the unit tests; the recorded channel run is
-       not made yet.
+     - ``tests/test_trim.py`` (flat valley, start two codes away);
+       ``make trim-drift``, recorded in doc/records/trim_drift_tt.txt.
+     - Covered. Started at codes 10 and 7 at tt, the search reached 9 and 8,
+       the pair chosen from mid codes, and stopped at the 8-run limit.
 
 2. Cases from the second review
 ===============================
@@ -166,13 +167,12 @@ figure and the bench that made it, and are listed below.
      - ``energy``
    * - Level shifter, per transition, tt
      - at most 0.15 pJ
-     - 0.18 pJ
+     - 0.17 pJ
      - ``benches/blocks/ls_dyn_release.sp``
    * - One 8-cycle channel run, one core
      - at most 60 s
-     - 97 to 125 s
+     - 97 to 173 s
      - ``burst`` (``cpu_s``), ``trim`` (``run_cpu_max_s``)
 
-The run time was read with eight runs sharing the eight cores, so a lone
-run takes less; 56 s was read for a lone run of an earlier version with
-stand-in delay cells.
+The run time was read in CI, with up to nine runs sharing the eight
+cores. A lone run of this version was not timed.

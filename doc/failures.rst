@@ -20,8 +20,8 @@ Each note gives what failed, its cause and its fix, in the order met.
     The first sizing took 0.23 pJ of VDDH per transition at tt against the
     0.15 pJ budget. Most of it charges the latch nodes, so the cascode, hold
     and dummy devices and the first driver stage were narrowed and the latch
-    PMOS lengthened (0.18 pJ at tt in the block bench). The budget is still
-    missed; see signoff/pending.
+    PMOS lengthened, which gave 0.17 pJ at tt in the block bench. The
+    budget is still missed and stands in signoff/pending.
 
 2. Trim delay cell
 ==================

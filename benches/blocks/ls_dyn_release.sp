@@ -3,16 +3,17 @@ ANCTRI level shifter at the clamp's lowest release voltage
 * ls_dyn_release.sp  level shifter switching at low VDDL
 * ======================================================================
 * The clamp releases the channel down to its trip voltage, 0.957 V at
-* ss_cold with VDDH 3.6 V, the worst case. The shifter is run with its
-* VDDL at 0.94 V, below that trip, fed by a trim_delay at mid code and
-* loaded by a drv_pgate on its own supply. Figures are the delays of
-* both transitions from the shifter's input and its own VDDH energy per
-* transition at this VDDL.
+* ss_cold with VDDH 3.6 V, the worst case. The shifter is run first with
+* its VDDL at 0.94 V, below that trip, then at the corner's VDDL, fed by
+* a trim_delay at mid code and loaded by a drv_pgate on its own supply.
+* Figures are the delays of both transitions from the shifter's input
+* and its own VDDH energy per transition, with _low for 0.94 V.
 
 .include corner.spice
 .include cells.spice
 
-.param vl = 0.94
+.param nominal = 0
+.param vl = {nominal > 0 ? vdd : 0.94}
 
 Vvddh VDDH 0 {vddh}
 Vdrv  VDRV 0 {vddh}
@@ -30,19 +31,33 @@ Xw   g 0 cparasitic C=60f
 .tran 10p 65n
 
 .control
-run
-let half = v(vddh)[0]/2
-let lvhalf = v(vddl)[0]/2
-meas tran td_rise  when v(d)=$&lvhalf rise=1 > /dev/null
-meas tran td_fall  when v(d)=$&lvhalf fall=1 > /dev/null
-meas tran thb_fall when v(hb)=$&half fall=1 > /dev/null
-meas tran th_fall  when v(h)=$&half fall=1 > /dev/null
-meas tran q        integ i(vvddh) from=1n to=64n > /dev/null
-let fall_ns  = (thb_fall - td_rise)*1e9
-let rise_ns  = (th_fall - td_fall)*1e9
-let e_pj     = -q*v(vddh)[0]/2*1e12
-echo "hb_fall_delay_ns = $&fall_ns"
-echo "h_fall_delay_ns = $&rise_ns"
-echo "energy_per_transition_pj = $&e_pj"
+let pass = 0
+while pass < 2
+  if pass = 1
+    alterparam nominal = 1
+    reset
+  end
+  run
+  let half = v(vddh)[0]/2
+  let lvhalf = v(vddl)[0]/2
+  meas tran td_rise  when v(d)=$&lvhalf rise=1 > /dev/null
+  meas tran td_fall  when v(d)=$&lvhalf fall=1 > /dev/null
+  meas tran thb_fall when v(hb)=$&half fall=1 > /dev/null
+  meas tran th_fall  when v(h)=$&half fall=1 > /dev/null
+  meas tran q        integ i(vvddh) from=1n to=64n > /dev/null
+  let fall_ns = (thb_fall - td_rise)*1e9
+  let rise_ns = (th_fall - td_fall)*1e9
+  let e_pj    = -q*v(vddh)[0]/2*1e12
+  if pass = 0
+    echo "hb_fall_delay_low_ns = $&fall_ns"
+    echo "h_fall_delay_low_ns = $&rise_ns"
+    echo "energy_per_transition_low_pj = $&e_pj"
+  else
+    echo "hb_fall_delay_ns = $&fall_ns"
+    echo "h_fall_delay_ns = $&rise_ns"
+    echo "energy_per_transition_pj = $&e_pj"
+  end
+  let pass = pass + 1
+end
 .endc
 .end

@@ -63,15 +63,41 @@ The sequencer adds CLK (100 MHz, both edges used), RST_N, START, EN, BURST[3:0],
 
 ## 3. Results
 
-Every figure in the table comes from the schematic, at the corner given, from the bench named in the last column as run by `signoff run signoff/anctri.toml`. The corners are tt (27 C, VDDL 1.2 V, VDDH 3.3 V), ss_cold (-20 C, 1.08 V, 3.0 V), ss_hot (85 C, 1.08 V, 3.0 V) and ff_hot (85 C, 1.32 V, 3.6 V).
+Every figure in this section comes from the schematic, at the corner given, from the bench named in the last column, in one run of `signoff run signoff/anctri.toml` by .ci/run on a clean clone of this version (25 minutes on 8 cores, 147 CPU-minutes). The corners are tt (27 C, VDDL 1.2 V, VDDH 3.3 V), ss_cold (-20 C, 1.08 V, 3.0 V), ss_hot (85 C, 1.08 V, 3.0 V) and ff_hot (85 C, 1.32 V, 3.6 V).
 
-RESULTS_TABLE
+The results of one sign-off run are listed in the table below.
 
-The burst at tt (`make burst`, schematic) is shown below.
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
+|---|---|---|---|---|---|---|
+| HD2 before trim, mid codes (dBc) | -53.2 | -49.3 | -52.4 | -45.7 | | trim |
+| HD2 after trim (dBc) | -86.8 | -49.3 | -54.7 | -52.6 | at most -40 (stretch -46) | trim |
+| HD2 after trim, 3 fixed-seed mismatch samples at tt (dBc) | -69.0, -60.0, -61.2 | | | | at most -40 | trim |
+| Chosen codes TRIM_UP, TRIM_DN | 9, 8 | 8, 8 | 9, 8 | 9, 7 | | trim |
+| HD3 at the chosen codes (dBc) | -48.1 | -49.5 | -43.4 | -50.1 | at most -30 | trim |
+| Worst 10-90% time (ns) | 2.49 | 2.97 | 3.86 | 2.45 | at most 8 | trim |
+| Dsw and Dpn at the chosen codes (ns) | -0.079, -0.021 | -0.052, -0.002 | -0.140, -0.122 | -0.121, -0.030 | | trim |
+| HD2 with codes chosen at 27 C (dBc) | | -49.3 | -52.4 | -52.6 | at most -40 (stretch) | held |
+| Channel runs in the search | 8 | 5 | 8 | 8 | at most 8 | trim |
+| Good cycles of 8 at VDDH 3.0 and 3.6 V (and 3.3 V at tt) | 8/8/8 | 8/8 | 8/8 | 8/8 | exactly 8 | burst |
+| Clamp release from the start of the run (ns), VDDH 3.0 and 3.6 V; VDDL is up at 220 ns | 580/579 | 699/869 | 834/918 | 564/541 | before START at 1150 ns | burst |
+| Largest VGS of the switching HV devices (V), VDDH 3.6 V | 3.74 | 3.73 | 3.73 | 3.75 | | burst |
+| Net energy per cycle, 3-level over 2-level | 0.610 | | | | at most 0.65 | energy |
+| 3-level and 2-level energy per cycle (pJ) | 18.49, 30.32 | | | | | energy |
+| X and Y, VDDH energy of the PU and PD paths and of the SWN and SWP paths (pJ per cycle) | 2.17, 2.16 | | | | budget 1.5, 2.5 | energy |
+| Analog power, continuous 3-level (uW) | 160 | | | | at most 350 | energy |
+| Largest step, TRIM_UP and TRIM_DN (ns) | 0.159, 0.143 | | | | at most 0.3 | trim_step |
+| Range about mid code, TRIM_UP and TRIM_DN (ns) | 0.924, 0.913 | | | | at least 0.6 | trim_step |
+| Highest OUT while VDDL ramps (V) | 3.7e-9 | 3.6e-11 | 1.5e-8 | 2.9e-7 | at most 0.1 | por |
+| Largest 1 us supply current while VDDL ramps (uA) | 2.48 | 2.15 | 1.60 | 2.97 | at most 10 | por |
+| Sequencer bench failures, unknown outputs | 0, 0 | | | | 0, 0 | seq |
+
+An HD2 figure below about -60 dBc marks a null that the search found. Runs of one burst with different integration settings read HD2 about 0.5 dB apart near -50 dBc, so such a figure means only that HD2 is below -60 dBc. The budgets of the plan that are missed are in doc/design_review.rst (section 3).
+
+The burst at tt is shown below (burst bench of the same sign-off run, schematic). `make burst` draws it again.
 
 ![8-cycle burst at tt](doc/burst_tt.png)
 
-The trimmed steps move with the bank code as below (`make trim-step`, schematic, tt).
+The trimmed steps move with the bank code as below (trim_step bench of the same sign-off run, schematic, tt). `make trim-step` draws it again.
 
 ![trim step at tt](doc/trim_step_tt.png)
 
