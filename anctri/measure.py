@@ -42,7 +42,8 @@ class Waveform:
         return float(np.mean(np.interp(grid, self.time, getattr(self, name))))
 
 
-def read_wrdata(path: str | Path) -> Waveform:
+def read_columns(path: str | Path, required=()) -> dict[str, np.ndarray]:
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), by lower-case name."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -54,7 +55,7 @@ def read_wrdata(path: str | Path) -> Waveform:
         raise WaveformError(f"{path}: empty file")
 
     names = [name.lower() for name in lines[0].split()]
-    for name in COLUMNS:
+    for name in ("time",) + tuple(required):
         if name not in names:
             raise WaveformError(f"{path}: no column {name} in header '{' '.join(names)}'")
     rows = lines[1:]
@@ -84,7 +85,11 @@ def read_wrdata(path: str | Path) -> Waveform:
     keep = np.concatenate([[True], np.diff(time) > 0])
     if np.count_nonzero(keep) < 2:
         raise WaveformError(f"{path}: fewer than two distinct times")
-    columns = {name: data[keep, names.index(name)] for name in COLUMNS}
+    return {name: data[keep, index] for index, name in enumerate(names)}
+
+
+def read_wrdata(path: str | Path) -> Waveform:
+    columns = read_columns(path, COLUMNS[1:])
     return Waveform(columns["time"], columns["v(out)"], columns["v(vmid)"], columns["v(vddh)"],
                     str(path))
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from anctri.measure import WaveformError
+from anctri.measure import read_columns
 
 # Devices whose terminals swing rail to rail in a burst: the output
 # stage, the last stage of each gate driver and each level-shifter latch.
@@ -31,28 +31,14 @@ for path in ("pu", "sn", "sp", "pd"):
     DEVICES[f"ls_{path}.mp2"] = (CORE + f"{path}_hb", CORE + f"{path}_h",  "vddh")
 
 
-def read_columns(path: str | Path) -> dict[str, np.ndarray]:
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise WaveformError(f"{path}: {error.strerror}") from error
-    if len(lines) < 3:
-        raise WaveformError(f"{path}: fewer than two rows")
-    names = [name.lower() for name in lines[0].split()]
-    try:
-        data = np.array([[float(cell) for cell in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise WaveformError(f"{path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: rows do not match the {len(names)} columns")
+def stress_columns(path: str | Path) -> dict[str, np.ndarray]:
+    """Node voltages of a wrdata file keyed by net name, with ground as "0"."""
     columns = {}
-    for index, name in enumerate(names):
+    for name, values in read_columns(path).items():
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
-        columns[name] = data[:, index]
-    columns["0"] = np.zeros(len(data))
+        columns[name] = values
+    columns["0"] = np.zeros(len(columns["time"]))
     return columns
 
 

@@ -3,23 +3,18 @@ ANCTRI burst bench, 8 cycles of 4-2-4-2 at mid trim codes
 * burst.sp  8-cycle burst after a VDDL ramp, mid codes
 * ======================================================================
 * VDDH is up and VDDL at 0 when the run starts. VDDL then ramps to its
-* corner value, so the burst also shows that the clamp releases. The
-* clamp's starved stages take up to 0.7 us to release after the ramp,
-* so the clock starts at 0.5 us and START comes at 1.15 us.
+* corner value, so the burst also shows that the clamp releases
+* (power-up sequence in rails.spice).
 
 .param code_up = 8
 .param code_dn = 8
 .param burst   = 8
 .param dwell   = 1
 .param vddd_on = 1
-.param t_ldo   = 20n
-.param t_lramp = 0.2u
-.param t_clk   = 0.5u
-.param t_rst   = 1.1u
-.param t_start = 1.15u
 
 .include $ROOT/benches/include/rails.spice
 .include $ROOT/benches/include/fixture.spice
+.include $ROOT/benches/include/element.spice
 .include $ROOT/benches/include/static_codes.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice

@@ -9,18 +9,15 @@ ANCTRI energy bench, continuous 3-level then 2-level pulsing
 * (Y) can be read apart; the macro ties them together.
 
 .param vddd_on = 1
-.param t_ldo   = 20n
-.param t_lramp = 0.2u
-.param t_clk   = 0.5u
-.param t_rst   = 1.1u
 .param period  = 120n
-.param t_on1   = 1.15u
+.param t_on1   = {t_start}
 .param t_off1  = {t_on1 + 7*period}
 .param t_on2   = {t_off1 + 3*period}
 .param t_off2  = {t_on2 + 7*period}
 
 .include $ROOT/benches/include/rails.spice
 .include $ROOT/benches/include/fixture.spice
+.include $ROOT/benches/include/element.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
 

@@ -11,6 +11,7 @@ ANCTRI power-on bench, VDDL ramps after VDDH
 .param seg     = 120u
 .param ramp    = 100u
 
+.include $ROOT/benches/include/element.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
 
@@ -41,10 +42,6 @@ Rn0 trim_src TRIM_DN0 1k
 Rn1 trim_src TRIM_DN1 1k
 Rn2 trim_src TRIM_DN2 1k
 Rn3 trim_src TRIM_DN3 1k
-
-* ---------------------------------------------------------------- element
-Cwire  OUT 0 0.5p
-Celem  OUT 0 2p
 
 * ---------------------------------------------------------------- sequencer inputs, idle
 * The clock gives ten cycles at the start and then stops, which is

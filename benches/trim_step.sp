@@ -9,15 +9,12 @@ ANCTRI trim step bench, both banks over all 16 codes
 * the output idles at 0.
 
 .param vddd_on = 1
-.param t_ldo   = 20n
-.param t_lramp = 0.2u
-.param t_clk   = 0.5u
-.param t_rst   = 1.1u
-.param t_first = 1.15u
+.param t_first = {t_start}
 .param slot    = 400n
 
 .include $ROOT/benches/include/rails.spice
 .include $ROOT/benches/include/fixture.spice
+.include $ROOT/benches/include/element.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
 
@@ -51,7 +48,7 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 + OUT VDDH VMID VDDL 0 anctri_channel
 
 .options method=gear
-.save v(OUT) v(VDDH)
+.save v(OUT) v(VDDH) v(VDDD) v(START)
 .tran 0.5n 7.6u
 
 * ---------------------------------------------------------------- steps
@@ -60,13 +57,16 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 .control
 run
 let vh    = v(vddh)[length(v(vddh))-1]
+let half  = v(vddd)[length(v(vddd))-1]/2
 let hi    = 0.75*vh
 let lo    = 0.25*vh
 let k     = 0
 let maxup = 0
 let maxdn = 0
 while k < 16
-  let tk = 1.15e-6 + k*400e-9
+  let edge = k + 1
+  unlet tk
+  meas tran tk when v(start)=$&half rise=$&edge > /dev/null
   unlet tu
   unlet td
   meas tran tu when v(out)=$&hi rise=2 td=$&tk > /dev/null

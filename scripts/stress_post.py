@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from anctri.measure import WaveformError  # noqa: E402
-from anctri.stress import DEVICES, read_columns, stress  # noqa: E402
+from anctri.stress import DEVICES, stress, stress_columns  # noqa: E402
 
 
 def main() -> int:
@@ -19,7 +19,7 @@ def main() -> int:
         print("stress_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        columns = read_columns(Path(folder) / "stress.txt")
+        columns = stress_columns(Path(folder) / "stress.txt")
         figures = stress(columns, DEVICES)
     except (WaveformError, KeyError) as error:
         print(f"stress_post: {error}", file=sys.stderr)

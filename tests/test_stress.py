@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from anctri.measure import WaveformError  # noqa: E402
-from anctri.stress import DEVICES, read_columns, stress  # noqa: E402
+from anctri.stress import DEVICES, stress, stress_columns  # noqa: E402
 
 
 def write(path, names, rows):
@@ -26,7 +26,7 @@ def test_each_terminal_pair(tmp_path):
     # gate 3.6 V over the source, drain 1.0 V: |VGS| 3.6, |VGD| 2.6, |VDS| 1.0
     write(tmp_path / "s.txt", ["d", "g", "s"],
           [[0.0, 1.0, 0.0, 0.0], [1e-9, 1.0, 3.6, 0.0], [2e-9, 0.5, 0.2, 0.0]])
-    figures = stress(read_columns(tmp_path / "s.txt"), {"m1": ("d", "g", "s")})
+    figures = stress(stress_columns(tmp_path / "s.txt"), {"m1": ("d", "g", "s")})
     assert figures["vgs_max_v"] == pytest.approx(3.6)
     assert figures["vgd_max_v"] == pytest.approx(2.6)
     assert figures["vds_max_v"] == pytest.approx(1.0)
@@ -34,7 +34,7 @@ def test_each_terminal_pair(tmp_path):
 
 def test_largest_device_wins_in_either_order(tmp_path):
     write(tmp_path / "s.txt", ["a", "b", "c"], [[0.0, 3.0, 0.0, 1.0], [1e-9, 3.3, 0.1, 1.0]])
-    columns = read_columns(tmp_path / "s.txt")
+    columns = stress_columns(tmp_path / "s.txt")
     small = ("c", "b", "c")
     large = ("a", "b", "0")
     one = stress(columns, {"small": small, "large": large})
@@ -45,7 +45,7 @@ def test_largest_device_wins_in_either_order(tmp_path):
 
 def test_ground_is_a_column(tmp_path):
     write(tmp_path / "s.txt", ["out"], [[0.0, -0.2], [1e-9, 3.4]])
-    figures = stress(read_columns(tmp_path / "s.txt"), {"m": ("out", "out", "0")})
+    figures = stress(stress_columns(tmp_path / "s.txt"), {"m": ("out", "out", "0")})
     assert figures["vds_max_v"] == pytest.approx(3.4)
 
 
@@ -60,22 +60,22 @@ def test_bench_devices_name_the_saved_nets():
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(WaveformError):
-        read_columns(tmp_path / "none.txt")
+        stress_columns(tmp_path / "none.txt")
 
 
 def test_garbled_row_fails(tmp_path):
     (tmp_path / "s.txt").write_text("time v(a)\n0 1\n1e-9 x\n")
     with pytest.raises(WaveformError):
-        read_columns(tmp_path / "s.txt")
+        stress_columns(tmp_path / "s.txt")
 
 
 def test_short_row_fails(tmp_path):
     (tmp_path / "s.txt").write_text("time v(a) v(b)\n0 1 2\n1e-9 1\n")
     with pytest.raises(WaveformError):
-        read_columns(tmp_path / "s.txt")
+        stress_columns(tmp_path / "s.txt")
 
 
 def test_missing_net_fails(tmp_path):
     write(tmp_path / "s.txt", ["a"], [[0.0, 1.0], [1e-9, 2.0]])
     with pytest.raises(KeyError):
-        stress(read_columns(tmp_path / "s.txt"), {"m": ("a", "b", "0")})
+        stress(stress_columns(tmp_path / "s.txt"), {"m": ("a", "b", "0")})

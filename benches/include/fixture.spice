@@ -1,15 +1,12 @@
 * ======================================================================
 * fixture.spice  supplies, load and inputs around one channel
 * ======================================================================
-* The including deck sets t_clk (clock start), t_rst and vddd_on, feeds
-* the rails itself or through rails.spice, and drives START, BURST,
-* DWELL and the trim pins itself or through static_codes.spice.
+* The including deck sets vddd_on and t_clk (clock start) and t_rst,
+* which rails.spice sets for the benches that use it. The deck drives
+* START, BURST, DWELL and the trim pins itself or through
+* static_codes.spice.
 
 .func bit(c,k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
-
-* ---------------------------------------------------------------- element
-Cwire  OUT 0 0.5p
-Celem  OUT 0 2p
 
 * ---------------------------------------------------------------- clock and control
 * 100 MHz with 100 ps edges through 50 ohm; levels follow VDDD.

@@ -2,8 +2,17 @@
 * rails.spice  VDDH and VMID up, then a VDDL ramp
 * ======================================================================
 * VDDH and VMID stand at their values at the operating point, with
-* VDDL and VDDD at 0, so the clamp holds. The including deck sets
-* t_ldo (VDDL ramp start), t_lramp and vddd_on (0 keeps VDDD at 0).
+* VDDL and VDDD at 0, so the clamp holds. VDDL then ramps, and the
+* clamp's starved stages release up to 0.7 us after the ramp, so the
+* clock starts at 0.5 us and the first START comes at 1.15 us. The
+* including deck sets vddd_on (0 keeps VDDD at 0).
+
+* ---------------------------------------------------------------- power-up sequence
+.param t_ldo   = 20n
+.param t_lramp = 0.2u
+.param t_clk   = 0.5u
+.param t_rst   = 1.1u
+.param t_start = 1.15u
 
 Vvddh  VDDH     0 {vddh}
 Vvmid  vmid_src 0 {vddh/2}
