@@ -53,8 +53,8 @@ unless a row says otherwise, and each names the bench that made it.
        150 CPU-minutes in all.
      - ``trim`` and ``held`` print ``runs`` and ``cpu_s``; .ci/run prints its
        wall time.
-     - Covered. The searches take 5 to 8 runs. CI took 147 and 161
-       CPU-minutes in two runs (25 and 27 minutes on 8 cores), and one
+     - Covered. The searches take 5 to 8 runs. CI took 147 to 175
+       CPU-minutes in three runs (25 to 29 minutes on 8 cores), and one
        channel run takes 97 to 173 s, both over budget (section 3).
    * - R5
      - Every HV gate sees 3.6 V at the top of the VDDH range, 0.3 V over its
@@ -175,7 +175,7 @@ figure and the bench that made it, and are listed below.
      - ``burst`` (``cpu_s``), ``trim`` (``run_cpu_max_s``)
    * - Whole CI run
      - at most 150 CPU-minutes
-     - 147 and 161 CPU-minutes in two runs
+     - 147 to 175 CPU-minutes in three runs
      - .ci/run (``times``)
 
 The run time was read in CI, with up to nine runs sharing the eight

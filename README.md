@@ -63,7 +63,7 @@ The sequencer adds CLK (100 MHz, both edges used), RST_N, START, EN, BURST[3:0],
 
 ## 3. Results
 
-Every figure in this section comes from the schematic, at the corner given, from the bench named in the last column, in one run of `signoff run signoff/anctri.toml` by .ci/run on a clean clone of this version. Two such runs gave the same figures and took 25 and 27 minutes on 8 cores (147 and 161 CPU-minutes). The corners are tt (27 C, VDDL 1.2 V, VDDH 3.3 V), ss_cold (-20 C, 1.08 V, 3.0 V), ss_hot (85 C, 1.08 V, 3.0 V) and ff_hot (85 C, 1.32 V, 3.6 V).
+Every figure in this section comes from the schematic, at the corner given, from the bench named in the last column, in one run of `signoff run signoff/anctri.toml` by .ci/run on a clean clone of this version. Three such runs gave the same figures and took 25 to 29 minutes on 8 cores (147 to 175 CPU-minutes). The corners are tt (27 C, VDDL 1.2 V, VDDH 3.3 V), ss_cold (-20 C, 1.08 V, 3.0 V), ss_hot (85 C, 1.08 V, 3.0 V) and ff_hot (85 C, 1.32 V, 3.6 V).
 
 The results of one sign-off run are listed in the table below.
 
