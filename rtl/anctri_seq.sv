@@ -61,7 +61,6 @@ module anctri_seq (
   logic       last_cycle;
   level_t     level,        level_next;
   level_t     level_fall;
-  logic       reset_seen;
 
   assign last_cycle = (burst_held == 4'd0) ? (start_lost || !start)
                                            : (cycles == burst_held - 4'd1);
@@ -134,19 +133,22 @@ module anctri_seq (
   // ======================================================================
   // Break-before-make
   // ======================================================================
-  // The falling-edge copies have no reset. Reset forces the level to ZERO
-  // at once, and the copy follows it on the next falling edge.
-  always_ff @(negedge clk) begin
-    level_fall <= level;
-    reset_seen <= !rst_n;
+  // A command is withdrawn on the rising edge and asserted on the next
+  // falling edge, when the falling-edge copy of the level agrees. Reset
+  // clears both copies, so the pull-down is commanded on for as long as
+  // RST_N is low, with or without a clock. The channel's driver interlock
+  // keeps it from overlapping the device that reset withdraws.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      level_fall <= ZERO;
+    else
+      level_fall <= level;
   end
 
-  // Reset also withholds the pull-down until the first falling edge, even
-  // from idle, so it is never asserted as the pull-up is withdrawn.
   assign pu_cmd   = (level == HIGH)     && (level_fall == HIGH);
   assign swn_cmd  = (level == MID_UP)   && (level_fall == MID_UP);
   assign swp_cmd  = (level == MID_DOWN) && (level_fall == MID_DOWN);
-  assign pd_cmd_n = !((level == ZERO) && (level_fall == ZERO) && (rst_n || reset_seen));
+  assign pd_cmd_n = !((level == ZERO)   && (level_fall == ZERO));
   assign busy     = running;
 
 endmodule

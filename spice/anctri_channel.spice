@@ -47,10 +47,13 @@ Xls_sp  sp_d  sp_db sp_h sp_hb hold hold_n VMID VDDH_SW VSS ls_dyn
 Xls_pd  pd_db pd_d  pd_h pd_hb hold hold_n VMID VDDH_PN VSS ls_dyn
 
 * ---------------------------------------------------------------- gate drivers
-Xdrv_pu pu_hb pu_g hold                VDDH_PN VSS drv_pgate
-Xdrv_sp sp_hb sp_g hold                VDDH_SW VSS drv_pgate
-Xdrv_sn sn_hb sn_g hold   VDDH_SW      VDDH_SW VSS drv_ngate
-Xdrv_pd pd_h  pd_g VSS    hold_n       VDDH_PN VSS drv_ngate
+* Each driver turns its device on only while the active flags of the
+* devices it would short are low: PU and PD wait for the three others,
+* SWN and SWP for PU and PD.
+Xdrv_pu pu_hb pu_g hold                VDDH_PN VSS pu_active pd_active sn_active sp_active drv_pgate
+Xdrv_sp sp_hb sp_g hold                VDDH_SW VSS sp_active pu_active pd_active VSS       drv_pgate
+Xdrv_sn sn_hb sn_g hold   VDDH_SW      VDDH_SW VSS sn_active pu_active pd_active VSS       drv_ngate
+Xdrv_pd pd_h  pd_g VSS    hold_n       VDDH_PN VSS pd_active pu_active sn_active sp_active drv_ngate
 
 * ---------------------------------------------------------------- output stage
 Xout    pu_g sn_g sp_g pd_g OUT VMID VDDH VSS out_stage

@@ -132,8 +132,11 @@ module anctri_seq_tb;
   realtime rise_time;
   realtime fall_time;
 
+  bit clock_running;
+
   initial begin
     clk = 1'b0;
+    wait (clock_running);
     repeat (2 * CLOCK_LIMIT) #(HALF_PERIOD) clk = ~clk;
     report($sformatf("run did not finish within %0d clock cycles", CLOCK_LIMIT));
     finish_run();
@@ -192,7 +195,10 @@ module anctri_seq_tb;
     // assertion
     if (asserted != 4'b0000) begin
       dead_time = change - withdraw_time;
-      if (!same_time(change, fall_time))
+      if (same_time(change, reset_time) && rst_n !== 1'b1) begin
+        if (asserted != 4'b0001)
+          report($sformatf("commands %b asserted by reset", asserted));
+      end else if (!same_time(change, fall_time))
         report($sformatf("commands %b asserted away from a falling edge", asserted));
       else if (!withdraw_pending)
         report($sformatf("commands %b asserted without a withdrawal since the last falling edge", asserted));
@@ -332,8 +338,6 @@ module anctri_seq_tb;
   // Reset lands offset ns after the rising edge that opens phase
   // reset_phase of the second cycle, or in idle when reset_phase is NONE.
   task automatic run_reset(input int reset_phase, input realtime offset, input string what);
-    realtime first_fall;
-
     if (reset_phase != NONE) begin
       burst = 4'd3;
       dwell = 2'd1;
@@ -355,16 +359,10 @@ module anctri_seq_tb;
     #(SETTLE);
     if (pu_cmd !== 1'b0 || swn_cmd !== 1'b0 || swp_cmd !== 1'b0)
       report($sformatf("%s: pu/swn/swp %b%b%b not withdrawn at reset", what, pu_cmd, swn_cmd, swp_cmd));
-    if (pd_cmd_n !== 1'b1)
-      report($sformatf("%s: pull-down asserted at the reset instant", what));
+    if (pd_cmd_n !== 1'b0)
+      report($sformatf("%s: pull-down not asserted at the reset instant", what));
     if (busy !== 1'b0)
       report($sformatf("%s: busy not cleared at reset", what));
-
-    @(negedge clk);
-    first_fall = $realtime;
-    #(SETTLE);
-    if (pd_cmd_n !== 1'b0 || !same_time(pd_on_time, first_fall))
-      report($sformatf("%s: pull-down not asserted on the first falling edge after reset", what));
 
     // START rises under reset and stays high through the release
     idle_for(CYCLE, $sformatf("%s, under reset", what));
@@ -376,18 +374,43 @@ module anctri_seq_tb;
     phase_point();
   endtask
 
+  // Reset with the clock stopped: from the reset edge on, every output is
+  // known and only the pull-down is commanded.
+  task automatic expect_reset_state(input string what);
+    count_unknown("pu_cmd",   pu_cmd);
+    count_unknown("swn_cmd",  swn_cmd);
+    count_unknown("swp_cmd",  swp_cmd);
+    count_unknown("pd_cmd_n", pd_cmd_n);
+    count_unknown("busy",     busy);
+    if (commands() != 4'b0001 || busy !== 1'b0)
+      report($sformatf("%s: commands %b%b%b%b busy %b, expected the pull-down alone", what,
+                       pu_cmd, swn_cmd, swp_cmd, pd_cmd_n, busy));
+  endtask
+
   // ======================================================================
   // Sequence
   // ======================================================================
   initial begin
-    // power-up with every input unknown
+    // power-up with every input unknown and the clock stopped
     #23;
     rst_n = 1'b0;
+    #(SETTLE);
+    expect_reset_state("reset with the clock stopped");
     #20;
     start = 1'b0;
     en    = 1'b1;
     burst = 4'd0;
     dwell = 2'd0;
+    #20;
+    expect_reset_state("reset held with the clock stopped");
+    rst_n = 1'b1;
+    #20;
+    expect_reset_state("reset released with the clock stopped");
+
+    // clock starts under a second reset
+    rst_n = 1'b0;
+    #7;
+    clock_running = 1'b1;
     idle_for(3, "under the first reset");
     rst_n = 1'b1;
     idle_for(CYCLE, "after the first reset");

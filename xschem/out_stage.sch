@@ -43,7 +43,7 @@ C {lab_pin.sym} 320 130 0 1 {name=l12 lab=VMID}
 T {switch P half, VDDH to VMID, 4.3 x the N half:
 its tail into VMID, slowed by body effect
 at ss_cold, sets the width} 340 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MSP l=0.5u w=43u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MSP l=0.5u w=43.2u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l13 lab=SWP_G}
 C {lab_pin.sym} 320 -330 0 1 {name=l14 lab=OUT}
 C {lab_pin.sym} 320 -300 0 1 {name=l15 lab=VDDH}

@@ -24,7 +24,7 @@ Rin   in_src IN 100
 
 Xtd  IN d db 0 0 0 VDDL VDDL 0 trim_delay
 Xls  d db h hb 0 VDDH VMID VDDH 0 ls_dyn
-Xdrv hb g 0 VDRV 0 drv_pgate
+Xdrv hb g 0 VDRV 0 active 0 0 0 drv_pgate
 Xw   g 0 cparasitic C=60f
 
 .options method=gear
