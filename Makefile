@@ -9,11 +9,13 @@ BUILD   := build
 CONFIG  := signoff/anctri.toml
 CELLS   := trim_delay ls_dyn drv_pgate drv_ngate out_stage por_clamp
 NETLIST := $(CELLS:%=$(BUILD)/xschem/%.spice)
+LAYOUT  := $(CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/anctri_channel.gds
 SIM     := $(BUILD)/signoff/anctri.sim
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist rtl seq synth unit burst trim-step trim-drift signoff pending test clean
+.PHONY: all netlist layout rtl seq synth unit burst trim-step trim-drift signoff pending test clean
 
-all: netlist rtl
+all: netlist layout rtl
 
 # ---------------------------------------------------------------- leaf cells
 netlist: $(NETLIST)
@@ -22,6 +24,17 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o $(abspath $(@D)) $< > $(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# ---------------------------------------------------------------- layout
+# Each leaf script writes one flat cell; the channel's script reads them.
+layout: $(LAYOUT)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	@test -s $@ || { echo "layout of $* was not written, see $(BUILD)/layout/$*.log"; exit 1; }
+
+$(BUILD)/layout/anctri_channel.gds: $(CELLS:%=$(BUILD)/layout/%.gds)
 
 # ---------------------------------------------------------------- sequencer
 rtl: $(BUILD)/rtl/anctri_seq_cosim.vvp

@@ -282,6 +282,22 @@ def find_steps(wave: Waveform, cycles: int, dwell: int, period: float) -> list[l
     return steps
 
 
+def area_time(wave: Waveform, step: Step, points: int = 2001) -> float:
+    """Time of the ideal step with the same area as the measured one over its window.
+
+    A linear ramp gives its centre; a slow tail moves the time by its area
+    over the swing, which is what the harmonics see.
+    """
+    if step.level_before is None or step.level_after is None:
+        raise MeasureError(f"{wave.source}: step {step.name} of cycle {step.cycle + 1} has no plateau level")
+    swing = step.level_after - step.level_before
+    if swing == 0:
+        raise MeasureError(f"{wave.source}: step {step.name} of cycle {step.cycle + 1} has no swing")
+    grid = np.linspace(step.start, step.stop, points)
+    done = (np.interp(grid, wave.time, wave.out) - step.level_before) / swing
+    return float(step.stop - np.sum((done[1:] + done[:-1]) / 2 * np.diff(grid)))
+
+
 def cycle_good(row: list[Step], phase: float) -> bool:
     """Every step found within half a phase of its place and every plateau settled."""
     return all(step.t50 is not None and step.onset is not None and step.settled
@@ -293,15 +309,18 @@ def cycle_good(row: list[Step], phase: float) -> bool:
 @dataclass
 class BurstFigures:
     good_cycles: int
+    stray_pulses: int
     hd2_dbc: float
     hd3_dbc: float
     edge_ns: float
     dsw_ns: float | None
     dpn_ns: float
     dwell_err_ns: float | None
+    dsw_area_ns: float | None = None
 
     def figures(self) -> dict[str, float | int]:
-        names = ("good_cycles", "hd2_dbc", "hd3_dbc", "edge_ns", "dsw_ns", "dpn_ns", "dwell_err_ns")
+        names = ("good_cycles", "stray_pulses", "hd2_dbc", "hd3_dbc", "edge_ns", "dsw_ns",
+                 "dsw_area_ns", "dpn_ns", "dwell_err_ns")
         return {name: getattr(self, name) for name in names if getattr(self, name) is not None}
 
 
@@ -317,9 +336,10 @@ def measure_burst(wave: Waveform, cycles: int = 8, dwell: int = 2,
     hd2, hd3 = distortion(wave, cycles, period)
     steps = find_steps(wave, cycles, dwell, period)
 
-    # good cycles, and pulses past the burst
-    good = sum(cycle_good(row, phase) for row in steps)
-    good += count_pulses(wave, end)
+    # Good cycles, less one for each pulse past the burst, so that a
+    # stray pulse can never make up for a missing cycle.
+    stray = count_pulses(wave, end)
+    good = sum(cycle_good(row, phase) for row in steps) - stray
 
     # edges against their own swing
     first = (cycles - WINDOW_CYCLES) // 2
@@ -341,13 +361,16 @@ def measure_burst(wave: Waveform, cycles: int = 8, dwell: int = 2,
     # timing differences, mean over the window
     times = [{step.name: step.t50 for step in row} for row in window]
     dpn = np.mean([t["pd"] - t["pu"] - 6 * phase for t in times])
-    dsw = dwell_err = None
+    dsw = dsw_area = dwell_err = None
     if dwell:
         dsw = np.mean([t["swp"] - t["swn"] - 6 * phase for t in times])
+        areas = [{step.name: area_time(wave, step) for step in row} for row in window]
+        dsw_area = np.mean([a["swp"] - a["swn"] - 6 * phase for a in areas])
         dwell_err = np.mean([(t["pu"] - t["swn"] + t["pd"] - t["swp"]) / 2 - dwell * phase
                              for t in times])
 
     def ns(value):
         return None if value is None else float(value) * 1e9
 
-    return BurstFigures(good, hd2, hd3, ns(max(edges)), ns(dsw), ns(dpn), ns(dwell_err))
+    return BurstFigures(good, stray, hd2, hd3, ns(max(edges)), ns(dsw), ns(dpn), ns(dwell_err),
+                       ns(dsw_area))

@@ -9,7 +9,7 @@ import numpy as np
 
 from anctri.measure import MeasureError, crossings, read_columns
 
-CORE = "v(xchan.xcore."
+CORE = "v(xchan."
 GATES = {"pu": CORE + "pu_g)", "sn": CORE + "sn_g)", "sp": CORE + "sp_g)", "pd": CORE + "pd_g)"}
 COMMANDS = {"pu": "v(pu_cmd)", "sn": "v(swn_cmd)", "sp": "v(swp_cmd)", "pd": "v(pd_cmd_n)"}
 HOLD_N = CORE + "hold_n)"

@@ -8,23 +8,16 @@ import numpy as np
 from anctri.measure import read_columns
 
 # Devices whose terminals swing rail to rail in a burst: the output
-# stage, the last stage of each gate driver and each level-shifter latch.
-# Nets are as ngspice names them under the bench's instance xchan.
-CORE = "xchan.xcore."
+# stage and each level-shifter latch. The drivers' last stages swing the
+# same gate nets. Nets are the channel's top-level nets, labelled in its
+# layout, as ngspice names them under the bench's instance xchan.
+CORE = "xchan."
 DEVICES = {
     # name                 drain                gate                   source
     "out.mpu":           ("out",               CORE + "pu_g",         "vddh"),
     "out.mpd":           ("out",               CORE + "pd_g",         "0"),
     "out.msn":           ("out",               CORE + "sn_g",         "vmid"),
     "out.msp":           ("vmid",              CORE + "sp_g",         "out"),
-    "drv_pu.mp3":        (CORE + "pu_g",       CORE + "xdrv_pu.n1",   "vddh"),
-    "drv_pu.mn3":        (CORE + "pu_g",       CORE + "xdrv_pu.n1",   "0"),
-    "drv_sp.mp3":        (CORE + "sp_g",       CORE + "xdrv_sp.n1",   "vddh"),
-    "drv_sp.mn3":        (CORE + "sp_g",       CORE + "xdrv_sp.n1",   "0"),
-    "drv_sn.mp5":        (CORE + "sn_g",       CORE + "xdrv_sn.n3",   "vddh"),
-    "drv_sn.mn5":        (CORE + "sn_g",       CORE + "xdrv_sn.n3",   "0"),
-    "drv_pd.mp5":        (CORE + "pd_g",       CORE + "xdrv_pd.n3",   "vddh"),
-    "drv_pd.mn5":        (CORE + "pd_g",       CORE + "xdrv_pd.n3",   "0"),
 }
 for path in ("pu", "sn", "sp", "pd"):
     DEVICES[f"ls_{path}.mp1"] = (CORE + f"{path}_h",  CORE + f"{path}_hb", "vddh")

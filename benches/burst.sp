@@ -18,35 +18,33 @@ ANCTRI burst bench, 8 cycles of 4-2-4-2 at mid trim codes
 .include $ROOT/benches/include/static_codes.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
+.include $ROOT/benches/include/op_start.spice
 
 Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 + TRIM_UP0 TRIM_UP1 TRIM_UP2 TRIM_UP3 TRIM_DN0 TRIM_DN1 TRIM_DN2 TRIM_DN3
 + OUT VDDH VMID VDDL 0 anctri_channel
 
 .options method=gear
-.save v(OUT) v(VMID) v(VDDH) v(xchan.xcore.hold_n)
+.save v(OUT) v(VMID) v(VDDH) v(xchan.hold_n)
 * nets of the devices that swing rail to rail, for scripts/stress_post.py
-.save v(xchan.xcore.pu_g) v(xchan.xcore.sn_g) v(xchan.xcore.sp_g) v(xchan.xcore.pd_g)
-.save v(xchan.xcore.xdrv_pu.n1) v(xchan.xcore.xdrv_sp.n1)
-.save v(xchan.xcore.xdrv_sn.n3) v(xchan.xcore.xdrv_pd.n3)
-.save v(xchan.xcore.pu_h) v(xchan.xcore.pu_hb) v(xchan.xcore.sn_h) v(xchan.xcore.sn_hb)
-.save v(xchan.xcore.sp_h) v(xchan.xcore.sp_hb) v(xchan.xcore.pd_h) v(xchan.xcore.pd_hb)
+.save v(xchan.pu_g) v(xchan.sn_g) v(xchan.sp_g) v(xchan.pd_g)
+.save v(xchan.pu_h) v(xchan.pu_hb) v(xchan.sn_h) v(xchan.sn_hb)
+.save v(xchan.sp_h) v(xchan.sp_hb) v(xchan.pd_h) v(xchan.pd_hb)
 .tran 0.5n 2.3u
 
 .control
 run
 let half = v(vddh)[0]/2
-meas tran t_release when v(xchan.xcore.hold_n)=$&half rise=1 > /dev/null
+meas tran t_release when v(xchan.hold_n)=$&half rise=1 > /dev/null
 let release_ns = t_release*1e9
 echo "release_ns = $&release_ns"
 set wr_singlescale
 set wr_vecnames
 wrdata burst.txt v(OUT) v(VMID) v(VDDH)
-wrdata stress.txt v(OUT) v(VMID) v(VDDH) v(xchan.xcore.pu_g) v(xchan.xcore.sn_g)
-+ v(xchan.xcore.sp_g) v(xchan.xcore.pd_g) v(xchan.xcore.xdrv_pu.n1) v(xchan.xcore.xdrv_sp.n1)
-+ v(xchan.xcore.xdrv_sn.n3) v(xchan.xcore.xdrv_pd.n3) v(xchan.xcore.pu_h) v(xchan.xcore.pu_hb)
-+ v(xchan.xcore.sn_h) v(xchan.xcore.sn_hb) v(xchan.xcore.sp_h) v(xchan.xcore.sp_hb)
-+ v(xchan.xcore.pd_h) v(xchan.xcore.pd_hb)
+wrdata stress.txt v(OUT) v(VMID) v(VDDH) v(xchan.pu_g) v(xchan.sn_g)
++ v(xchan.sp_g) v(xchan.pd_g) v(xchan.pu_h) v(xchan.pu_hb)
++ v(xchan.sn_h) v(xchan.sn_hb) v(xchan.sp_h) v(xchan.sp_hb)
++ v(xchan.pd_h) v(xchan.pd_hb)
 rusage all
 .endc
 .end

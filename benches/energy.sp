@@ -4,9 +4,7 @@ ANCTRI energy bench, continuous 3-level then 2-level pulsing
 * ======================================================================
 * BURST = 0 pulses while START is high. The first stretch runs DWELL 1
 * (4-2-4-2), the second DWELL 0 (2-level), and each is read over 4
-* whole cycles from its middle. The core is fed from three VDDH
-* sources so that the PU and PD paths (X) and the SWN and SWP paths
-* (Y) can be read apart; the macro ties them together.
+* whole cycles from its middle.
 
 .param vddd_on = 1
 .param period  = 120n
@@ -20,6 +18,7 @@ ANCTRI energy bench, continuous 3-level then 2-level pulsing
 .include $ROOT/benches/include/element.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
+.include $ROOT/benches/include/op_start.spice
 
 * ---------------------------------------------------------------- mode
 * DWELL is sampled at START, so it changes while START is low.
@@ -39,17 +38,15 @@ Rb3    BURST3 0 1k
 Vtrim  trim_src 0 PWL(0 0 {t_ldo} 0 {t_ldo+t_lramp} {vdd})
 Rtrim  trim_src trim_hi 1k
 
-* ---------------------------------------------------------------- split VDDH and VMID sense
-Vvddh_pn VDDH_PN 0 {vddh}
-Vvddh_sw VDDH_SW 0 {vddh}
-Vsense   VMID VMID_PIN 0
+* ---------------------------------------------------------------- VMID sense
+Vsense VMID VMID_PIN 0
 
-Xcore PU_CMD SWN_CMD SWP_CMD PD_CMD_N
+Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 + 0 0 0 trim_hi 0 0 0 trim_hi
-+ OUT VDDH VDDH_PN VDDH_SW VMID_PIN VDDL 0 anctri_core
++ OUT VDDH VMID_PIN VDDL 0 anctri_channel
 
 .options method=gear
-.save v(OUT) v(VMID) v(VDDH) v(VDDL) v(START) i(Vvddh) i(Vvddh_pn) i(Vvddh_sw) i(Vsense) i(Vvddl)
+.save v(OUT) v(VMID) v(VDDH) v(VDDL) v(START) i(Vvddh) i(Vsense) i(Vvddl)
 .tran 0.5n {t_off2 + 2*period}
 
 * ---------------------------------------------------------------- energy over 4 cycles
@@ -68,28 +65,21 @@ let a2 = t_on2 + 2*120e-9
 let b2 = a2 + 4*120e-9
 let p_mid = v(vmid)*i(vsense)
 meas tran q3_out integ i(vvddh)    from=$&a3 to=$&b3
-meas tran q3_pn  integ i(vvddh_pn) from=$&a3 to=$&b3
-meas tran q3_sw  integ i(vvddh_sw) from=$&a3 to=$&b3
 meas tran e3_mid integ p_mid       from=$&a3 to=$&b3
 meas tran q3_l   integ i(vvddl)    from=$&a3 to=$&b3
 meas tran q2_out integ i(vvddh)    from=$&a2 to=$&b2
-meas tran q2_pn  integ i(vvddh_pn) from=$&a2 to=$&b2
-meas tran q2_sw  integ i(vvddh_sw) from=$&a2 to=$&b2
 meas tran e2_mid integ p_mid       from=$&a2 to=$&b2
 meas tran vh     find v(vddh) at=$&a3
 meas tran vl     find v(vddl) at=$&a3
 
 let cycles   = 4
-let e3_h     = -vh*(q3_out + q3_pn + q3_sw)/cycles
-let e2_h     = -vh*(q2_out + q2_pn + q2_sw)/cycles
+let e3_h     = -vh*q3_out/cycles
+let e2_h     = -vh*q2_out/cycles
 let e3_pj    = (e3_h + e3_mid/cycles)*1e12
 let e2_pj    = (e2_h + e2_mid/cycles)*1e12
 let ratio    = e3_pj/e2_pj
-let x_pj     = -vh*q3_pn/cycles*1e12
-let y_pj     = -vh*q3_sw/cycles*1e12
-let x2_pj    = -vh*q2_pn/cycles*1e12
 let evddl_pj = -vl*q3_l/cycles*1e12
 let power_uw = (e3_pj + evddl_pj)*1e-12/120e-9*1e6
-print e3_pj e2_pj ratio x_pj y_pj x2_pj evddl_pj power_uw
+print e3_pj e2_pj ratio evddl_pj power_uw
 .endc
 .end

@@ -26,6 +26,7 @@ Vvddd  VDDD     0 PWL(0 0 20n 0 220n {vdd})
 
 .include $ROOT/benches/include/element.spice
 .include $ROOT/spice/anctri_channel.spice
+.include $ROOT/benches/include/op_start.spice
 
 * ---------------------------------------------------------------- command schedule
 Vpu_src pu_src 0 PWL(0 {vdd} 1200n {vdd} 1200.1n 0 1280n 0 1280.1n {vdd}
@@ -78,8 +79,8 @@ Ivtp   vtp  0   {100n/0.5}
 XMvtp  vtp  vtp VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 
 .options method=gear
-.save v(OUT) v(VMID) v(VDDH) v(vtn) v(vtp) v(xchan.xcore.hold_n)
-.save v(xchan.xcore.pu_g) v(xchan.xcore.sn_g) v(xchan.xcore.sp_g) v(xchan.xcore.pd_g)
+.save v(OUT) v(VMID) v(VDDH) v(vtn) v(vtp) v(xchan.hold_n)
+.save v(xchan.pu_g) v(xchan.sn_g) v(xchan.sp_g) v(xchan.pd_g)
 .save v(PU_CMD) v(SWN_CMD) v(SWP_CMD) v(PD_CMD_N)
 .tran 0.2n 6u
 
@@ -87,8 +88,8 @@ XMvtp  vtp  vtp VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata overlap.txt v(OUT) v(VMID) v(VDDH) v(vtn) v(vtp) v(xchan.xcore.hold_n)
-+ v(xchan.xcore.pu_g) v(xchan.xcore.sn_g) v(xchan.xcore.sp_g) v(xchan.xcore.pd_g)
+wrdata overlap.txt v(OUT) v(VMID) v(VDDH) v(vtn) v(vtp) v(xchan.hold_n)
++ v(xchan.pu_g) v(xchan.sn_g) v(xchan.sp_g) v(xchan.pd_g)
 + v(PU_CMD) v(SWN_CMD) v(SWP_CMD) v(PD_CMD_N)
 rusage all
 .endc

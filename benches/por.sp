@@ -44,10 +44,10 @@ Rn2 trim_src TRIM_DN2 1k
 Rn3 trim_src TRIM_DN3 1k
 
 * ---------------------------------------------------------------- sequencer inputs, idle
-* The clock gives ten cycles at the start and then stops, which is
-* enough for the sequencer in reset to assert the pull-down command
-* and keeps the 480 us run short.
-Vclk   clk_src 0 PULSE(0 {vdd} 2.5n 100p 100p 4.9n 10n 10)
+* The sequencer stays in reset throughout. Its pull-down command must not
+* depend on a clock, so the clock stays stopped until VDDD is up in the
+* first segment and then gives ten cycles.
+Vclk   clk_src 0 PULSE(0 {vdd} {s0+ramp+1u} 100p 100p 4.9n 10n 10)
 Rclk   clk_src CLK 50
 Cclk   CLK 0 5f
 Rrst   RST_N 0 1k

@@ -17,6 +17,7 @@ ANCTRI trim step bench, both banks over all 16 codes
 .include $ROOT/benches/include/element.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
+.include $ROOT/benches/include/op_start.spice
 
 * ---------------------------------------------------------------- burst of 2, DWELL 1
 Vstart start_src 0 PULSE(0 {vdd} {t_first} 0.2n 0.2n 100n {slot})
@@ -63,6 +64,8 @@ let lo    = 0.25*vh
 let k     = 0
 let maxup = 0
 let maxdn = 0
+let minup = 1e3
+let mindn = 1e3
 while k < 16
   let edge = k + 1
   unlet tk
@@ -86,6 +89,12 @@ while k < 16
     if abs(sd) > maxdn
       let maxdn = abs(sd)
     end
+    if su < minup
+      let minup = su
+    end
+    if sd < mindn
+      let mindn = sd
+    end
   end
   if k = 0
     let up0 = du
@@ -107,6 +116,8 @@ let range_up_ns = min(abs(up8 - up0), abs(up15 - up8))
 let range_dn_ns = min(abs(dn8 - dn0), abs(dn15 - dn8))
 let step_up_ns  = maxup
 let step_dn_ns  = maxdn
-print step_up_ns step_dn_ns range_up_ns range_dn_ns
+let step_up_min_ns = minup
+let step_dn_min_ns = mindn
+print step_up_ns step_dn_ns range_up_ns range_dn_ns step_up_min_ns step_dn_min_ns
 .endc
 .end

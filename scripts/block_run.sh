@@ -41,7 +41,14 @@ rm -rf "$run"; mkdir -p "$run"
   echo ".param vdd=$vdd vddh=$vddh"
 } > "$run/corner.spice"
 cat "$root"/build/xschem/*.spice > "$run/cells.spice"
-cp "$root/$deck" "$run/deck.sp"
+# The corner and the cells go in after the title line, as sign-off
+# supplies them to the same deck.
+{
+  head -n 1 "$root/$deck"
+  echo ".include corner.spice"
+  echo ".include cells.spice"
+  tail -n +2 "$root/$deck"
+} > "$run/deck.sp"
 
 # run
 cd "$run"

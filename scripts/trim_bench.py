@@ -180,6 +180,7 @@ def main() -> int:
             "hd3_dbc":        chosen["hd3_dbc"],
             "edge_ns":        chosen["edge_ns"],
             "dsw_ns":         chosen["dsw_ns"],
+            "dsw_area_ns":    chosen["dsw_area_ns"],
             "dpn_ns":         chosen["dpn_ns"],
             "dwell_err_ns":   chosen["dwell_err_ns"],
             "code_up":        result.pair[0],

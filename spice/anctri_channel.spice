@@ -1,31 +1,19 @@
 * ======================================================================
 * anctri_channel.spice  one transmit channel above the leaf cells
 * ======================================================================
-* Needs the leaf cells (build/xschem) and sg13g2_inv_1 of the kit's
-* standard cells at transistor level.
+* Needs the leaf cells (build/xschem).
 
 * ---------------------------------------------------------------- macro
 .subckt anctri_channel PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 + TRIM_UP0 TRIM_UP1 TRIM_UP2 TRIM_UP3 TRIM_DN0 TRIM_DN1 TRIM_DN2 TRIM_DN3
 + OUT VDDH VMID VDDL VSS
-Xcore PU_CMD SWN_CMD SWP_CMD PD_CMD_N
-+ TRIM_UP0 TRIM_UP1 TRIM_UP2 TRIM_UP3 TRIM_DN0 TRIM_DN1 TRIM_DN2 TRIM_DN3
-+ OUT VDDH VDDH VDDH VMID VDDL VSS anctri_core
-.ends anctri_channel
-
-* ---------------------------------------------------------------- core
-* VDDH_PN feeds the PU and PD level shifters and drivers, VDDH_SW those
-* of SWN and SWP. The macro ties both to VDDH; the energy bench feeds
-* them apart to read each path's share.
-.subckt anctri_core PU_CMD SWN_CMD SWP_CMD PD_CMD_N
-+ TRIM_UP0 TRIM_UP1 TRIM_UP2 TRIM_UP3 TRIM_DN0 TRIM_DN1 TRIM_DN2 TRIM_DN3
-+ OUT VDDH VDDH_PN VDDH_SW VMID VDDL VSS
 
 * ---------------------------------------------------------------- command inputs
 * The pull-down command is active low, so an unpowered sequencer
 * (all commands at 0) turns the pull-down on. It is inverted here so
 * that every path turns its device on with a rising, trimmed edge.
-Xpd_inv    pd_on PD_CMD_N VDDL VSS sg13g2_inv_1
+XMpd_inv_n pd_in PD_CMD_N VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMpd_inv_p pd_in PD_CMD_N VDDL VDDL sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 Xw_pu_cmd  PU_CMD   VSS cparasitic C=15f
 Xw_sn_cmd  SWN_CMD  VSS cparasitic C=15f
 Xw_sp_cmd  SWP_CMD  VSS cparasitic C=15f
@@ -35,25 +23,26 @@ Xw_pd_cmd  PD_CMD_N VSS cparasitic C=15f
 Xtd_pu  PU_CMD  pu_d pu_db TRIM_UP0 TRIM_UP1 TRIM_UP2 TRIM_UP3 VDDL VSS trim_delay
 Xtd_sn  SWN_CMD sn_d sn_db VSS VSS VSS VDDL                     VDDL VSS trim_delay
 Xtd_sp  SWP_CMD sp_d sp_db VSS VSS VSS VDDL                     VDDL VSS trim_delay
-Xtd_pd  pd_on   pd_d pd_db TRIM_DN0 TRIM_DN1 TRIM_DN2 TRIM_DN3 VDDL VSS trim_delay
+Xtd_pd  pd_in   pd_d pd_db TRIM_DN0 TRIM_DN1 TRIM_DN2 TRIM_DN3 VDDL VSS trim_delay
 
 * ---------------------------------------------------------------- level shifters
 * Each device turns on when its stack pulls the taken node low: OUTB
 * for PU, SWN and SWP, OUT (inputs swapped) for the pull-down, which
 * HOLD therefore requests on while it requests the others off.
-Xls_pu  pu_d  pu_db pu_h pu_hb hold hold_n VMID VDDH_PN VSS ls_dyn
-Xls_sn  sn_d  sn_db sn_h sn_hb hold hold_n VMID VDDH_SW VSS ls_dyn
-Xls_sp  sp_d  sp_db sp_h sp_hb hold hold_n VMID VDDH_SW VSS ls_dyn
-Xls_pd  pd_db pd_d  pd_h pd_hb hold hold_n VMID VDDH_PN VSS ls_dyn
+Xls_pu  pu_d  pu_db pu_h pu_hb hold hold_n VMID VDDH VSS ls_dyn
+Xls_sn  sn_d  sn_db sn_h sn_hb hold hold_n VMID VDDH VSS ls_dyn
+Xls_sp  sp_d  sp_db sp_h sp_hb hold hold_n VMID VDDH VSS ls_dyn
+Xls_pd  pd_db pd_d  pd_h pd_hb hold hold_n VMID VDDH VSS ls_dyn
 
 * ---------------------------------------------------------------- gate drivers
 * Each driver turns its device on only while the active flags of the
 * devices it would short are low: PU and PD wait for the three others,
-* SWN and SWP for PU and PD.
-Xdrv_pu pu_hb pu_g hold                VDDH_PN VSS pu_active pd_active sn_active sp_active drv_pgate
-Xdrv_sp sp_hb sp_g hold                VDDH_SW VSS sp_active pu_active pd_active VSS       drv_pgate
-Xdrv_sn sn_hb sn_g hold   VDDH_SW      VDDH_SW VSS sn_active pu_active pd_active VSS       drv_ngate
-Xdrv_pd pd_h  pd_g VSS    hold_n       VDDH_PN VSS pd_active pu_active sn_active sp_active drv_ngate
+* SWN and SWP for PU and PD. The PMOS drivers make their flags from the
+* gate; an NMOS gate net is its own flag.
+Xdrv_pu pu_hb pu_g hold          VDDH VSS pu_active pd_g      sn_g sp_active drv_pgate
+Xdrv_sp sp_hb sp_g hold          VDDH VSS sp_active pu_active pd_g VSS       drv_pgate
+Xdrv_sn sn_hb sn_g hold   VDDH   VDDH VSS pu_active pd_g      VSS            drv_ngate
+Xdrv_pd pd_h  pd_g VSS    hold_n VDDH VSS pu_active sn_g      sp_active      drv_ngate
 
 * ---------------------------------------------------------------- output stage
 Xout    pu_g sn_g sp_g pd_g OUT VMID VDDH VSS out_stage
@@ -85,4 +74,4 @@ Xw_trim_dn0 TRIM_DN0 VSS cparasitic C=10f
 Xw_trim_dn1 TRIM_DN1 VSS cparasitic C=10f
 Xw_trim_dn2 TRIM_DN2 VSS cparasitic C=10f
 Xw_trim_dn3 TRIM_DN3 VSS cparasitic C=10f
-.ends anctri_core
+.ends anctri_channel

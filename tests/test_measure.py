@@ -148,6 +148,26 @@ def test_edge_is_largest_step_time():
 
 # ---------------------------------------------------------------- good cycles
 
+def test_area_skew_follows_a_shift():
+    figures = measure_burst(burst(shift={"swp": 0.4e-9}))
+    assert figures.dsw_ns == pytest.approx(0.4, abs=0.02)
+    assert figures.dsw_area_ns == pytest.approx(0.4, abs=0.02)
+
+
+def test_area_skew_sees_a_slow_tail():
+    # 50 mV tail of 2 ns from the end of every 2.5 ns SWP ramp: the 50% time
+    # stays, the area moves by 0.1 V ns over the 1.65 V swing
+    wave = burst()
+    tail = np.zeros_like(wave.time)
+    for cycle in range(8):
+        end = FIRST + cycle * T + 6 * PHASE + 1.25e-9
+        late = wave.time >= end
+        tail[late] += 0.05 * np.exp(-(wave.time[late] - end) / 2e-9)
+    figures = measure_burst(Waveform(wave.time, wave.out + tail, wave.vmid, wave.vddh))
+    assert figures.dsw_ns == pytest.approx(0.0, abs=0.01)
+    assert figures.dsw_area_ns == pytest.approx(0.1 / (VDDH / 2), abs=0.01)
+
+
 def test_good_cycles_clean_burst():
     assert measure_burst(burst()).good_cycles == 8
 
@@ -163,7 +183,17 @@ def test_good_cycles_wrong_dwell():
 
 
 def test_good_cycles_burst_runs_on():
-    assert measure_burst(burst(cycles=10), cycles=8).good_cycles == 10
+    figures = measure_burst(burst(cycles=10), cycles=8)
+    assert (figures.good_cycles, figures.stray_pulses) == (6, 2)
+
+
+def test_stray_pulse_after_seven_good_cycles():
+    wave = burst(cycles=7, record=FIRST + 8 * T + TAIL)
+    start = FIRST + 8.5 * T
+    pulse = np.clip((wave.time - start) / 2.5e-9, 0, 1) - np.clip((wave.time - start - 20e-9) / 2.5e-9, 0, 1)
+    wave = Waveform(wave.time, wave.out + VDDH * pulse, wave.vmid, wave.vddh)
+    figures = measure_burst(wave, cycles=8)
+    assert (figures.good_cycles, figures.stray_pulses) == (6, 1)
 
 
 def test_good_cycles_missing_cycle():
@@ -232,7 +262,7 @@ def test_post_prints_figures(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["good_cycles", "hd2_dbc", "hd3_dbc", "edge_ns", "dsw_ns", "dpn_ns", "dwell_err_ns"]
+    assert list(figures) == ["good_cycles", "stray_pulses", "hd2_dbc", "hd3_dbc", "edge_ns", "dsw_ns", "dsw_area_ns", "dpn_ns", "dwell_err_ns"]
     assert figures["good_cycles"] == "8"
     assert float(figures["dpn_ns"]) == pytest.approx(0.5, abs=0.02)
     assert float(figures["hd2_dbc"]) == pytest.approx(hd2_formula(0.0, 0.5e-9), abs=0.5)
@@ -243,7 +273,7 @@ def test_post_two_level_leaves_out_switch_figures(tmp_path):
     result = run_post(tmp_path, "--file", "square.txt", "--dwell", "0")
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["good_cycles", "hd2_dbc", "hd3_dbc", "edge_ns", "dpn_ns"]
+    assert names == ["good_cycles", "stray_pulses", "hd2_dbc", "hd3_dbc", "edge_ns", "dpn_ns"]
 
 
 @pytest.mark.parametrize("damage", ["missing", "truncated"])

@@ -11,7 +11,7 @@ T {IN falling turns the NMOS on. FOFF high forces the gate low,
 FON_N low forces it high, so one cell serves SWN (held off)
 and the pull-down (held on). Three stages into 30 to 40 fF.
 The NMOS turns on, held or not, only while every OTHER flag is low.
-ON is high from about 0.2 V past its threshold until it is off.} -420 -460 0 0 0.2 0.2 {}
+The gate net itself is the device's active flag for the other drivers.} -420 -460 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {opin.sym} -300 -300 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=FOFF}
@@ -19,7 +19,7 @@ C {ipin.sym} -400 -220 0 0 {name=p4 lab=FON_N}
 C {iopin.sym} -300 -260 0 0 {name=p5 lab=VDDH}
 C {iopin.sym} -300 -220 0 0 {name=p6 lab=VSS}
 
-T {OAI21, (IN | FOFF) & FON_N, headed by MPX} 40 -340 0 0 0.15 0.15 {}
+T {OAI21, (IN | FOFF) & FON_N, under the flag stack} 40 -340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MP2 l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=FOFF}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=p0}
@@ -74,86 +74,41 @@ C {lab_pin.sym} 580 100 0 0 {name=l37 lab=n3}
 C {lab_pin.sym} 620 70 0 1 {name=l38 lab=OUT}
 C {lab_pin.sym} 620 100 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 620 130 0 1 {name=l40 lab=VSS}
-C {opin.sym} -300 -340 0 0 {name=p7 lab=ON}
 C {ipin.sym} -400 -180 0 0 {name=p8 lab=OTHER0}
 C {ipin.sym} -400 -140 0 0 {name=p9 lab=OTHER1}
 C {ipin.sym} -400 -100 0 0 {name=p10 lab=OTHER2}
 T {interlock} 800 -560 0 0 0.3 0.3 {}
-T {clear is high while every OTHER flag is low; blocked, its inverse, cuts the n1 stack} 800 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MPC0 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -400 0 0 {name=l41 lab=OTHER0}
+T {OTHER flags head the n1 stack and pull n1 down, complementary, so no inner node toggles} 800 -520 0 0 0.15 0.15 {}
+T {drives two interlock NOR inputs} 1140 95 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MPL2 l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -400 0 0 {name=l41 lab=OTHER2}
 C {lab_pin.sym} 820 -430 0 1 {name=l42 lab=VDDH}
 C {lab_pin.sym} 820 -400 0 1 {name=l43 lab=VDDH}
-C {lab_pin.sym} 820 -370 0 1 {name=l44 lab=c1}
-T {NOR3 of the ON flags, small} 840 -445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MPC1 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -370 0 1 {name=l44 lab=c2}
+T {stack head, flags ahead of IN, 1.6 um for the n1 rise} 840 -445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MPL1 l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -400 0 0 {name=l45 lab=OTHER1}
-C {lab_pin.sym} 1020 -430 0 1 {name=l46 lab=c1}
+C {lab_pin.sym} 1020 -430 0 1 {name=l46 lab=c2}
 C {lab_pin.sym} 1020 -400 0 1 {name=l47 lab=VDDH}
-C {lab_pin.sym} 1020 -370 0 1 {name=l48 lab=c2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=MPC2 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -400 0 0 {name=l49 lab=OTHER2}
-C {lab_pin.sym} 1220 -430 0 1 {name=l50 lab=c2}
+C {lab_pin.sym} 1020 -370 0 1 {name=l48 lab=c1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=MPL0 l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -400 0 0 {name=l49 lab=OTHER0}
+C {lab_pin.sym} 1220 -430 0 1 {name=l50 lab=c1}
 C {lab_pin.sym} 1220 -400 0 1 {name=l51 lab=VDDH}
-C {lab_pin.sym} 1220 -370 0 1 {name=l52 lab=clear}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MNC0 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -370 0 1 {name=l52 lab=p0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MNL0 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 0 {name=l53 lab=OTHER0}
-C {lab_pin.sym} 820 -230 0 1 {name=l54 lab=clear}
+C {lab_pin.sym} 820 -230 0 1 {name=l54 lab=n1}
 C {lab_pin.sym} 820 -200 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 820 -170 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=MNC1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds n1 low while a flag is high} 840 -245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=MNL1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -200 0 0 {name=l57 lab=OTHER1}
-C {lab_pin.sym} 1020 -230 0 1 {name=l58 lab=clear}
+C {lab_pin.sym} 1020 -230 0 1 {name=l58 lab=n1}
 C {lab_pin.sym} 1020 -200 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1020 -170 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -200 0 0 {name=MNC2 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -200 0 0 {name=MNL2 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l61 lab=OTHER2}
-C {lab_pin.sym} 1220 -230 0 1 {name=l62 lab=clear}
+C {lab_pin.sym} 1220 -230 0 1 {name=l62 lab=n1}
 C {lab_pin.sym} 1220 -200 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1220 -170 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=MPB l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 -400 0 0 {name=l65 lab=clear}
-C {lab_pin.sym} 1520 -430 0 1 {name=l66 lab=VDDH}
-C {lab_pin.sym} 1520 -400 0 1 {name=l67 lab=VDDH}
-C {lab_pin.sym} 1520 -370 0 1 {name=l68 lab=blocked}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=MNB l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 -200 0 0 {name=l69 lab=clear}
-C {lab_pin.sym} 1520 -230 0 1 {name=l70 lab=blocked}
-C {lab_pin.sym} 1520 -200 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1520 -170 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=MPX l=0.5u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 -400 0 0 {name=l73 lab=blocked}
-C {lab_pin.sym} 1820 -430 0 1 {name=l74 lab=VDDH}
-C {lab_pin.sym} 1820 -400 0 1 {name=l75 lab=VDDH}
-C {lab_pin.sym} 1820 -370 0 1 {name=l76 lab=p0}
-T {head of the n1 stack, twice wide} 1840 -445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -200 0 0 {name=MNX l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 -200 0 0 {name=l77 lab=blocked}
-C {lab_pin.sym} 1820 -230 0 1 {name=l78 lab=n1}
-C {lab_pin.sym} 1820 -200 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 1820 -170 0 1 {name=l80 lab=VSS}
-T {holds n1 low while blocked} 1840 -245 0 0 0.15 0.15 {}
-T {on sense} 800 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 340 0 0 {name=MNS1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 340 0 0 {name=l81 lab=OUT}
-C {lab_pin.sym} 820 310 0 1 {name=l82 lab=s1}
-C {lab_pin.sym} 820 340 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 820 370 0 1 {name=l84 lab=VSS}
-T {threshold near Vtn: strong NMOS} 840 295 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 140 0 0 {name=MPS1 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 140 0 0 {name=l85 lab=OUT}
-C {lab_pin.sym} 820 110 0 1 {name=l86 lab=VDDH}
-C {lab_pin.sym} 820 140 0 1 {name=l87 lab=VDDH}
-C {lab_pin.sym} 820 170 0 1 {name=l88 lab=s1}
-T {weak PMOS, so s1 rises late (conservative)} 840 95 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 140 0 0 {name=MPS2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 140 0 0 {name=l89 lab=s1}
-C {lab_pin.sym} 1120 110 0 1 {name=l90 lab=VDDH}
-C {lab_pin.sym} 1120 140 0 1 {name=l91 lab=VDDH}
-C {lab_pin.sym} 1120 170 0 1 {name=l92 lab=ON}
-T {drives two interlock NOR inputs} 1140 95 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 340 0 0 {name=MNS2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 340 0 0 {name=l93 lab=s1}
-C {lab_pin.sym} 1120 310 0 1 {name=l94 lab=ON}
-C {lab_pin.sym} 1120 340 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 1120 370 0 1 {name=l96 lab=VSS}

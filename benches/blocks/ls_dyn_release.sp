@@ -9,8 +9,6 @@ ANCTRI level shifter at the clamp's lowest release voltage
 * Figures are the delays of both transitions from the shifter's input
 * and its own VDDH energy per transition, with _low for 0.94 V.
 
-.include corner.spice
-.include cells.spice
 
 .param nominal = 0
 .param vl = {nominal > 0 ? vdd : 0.94}

@@ -2,8 +2,6 @@ power-on clamp, VDDH ramp then slow VDDL ramp up and down
 * ======================================================================
 * por_clamp_ramp.sp  release, trip and current of the clamp
 * ======================================================================
-.include corner.spice
-.include cells.spice
 .csparam vdd={vdd}
 .csparam vddh_level={vddh}
 

@@ -2,8 +2,6 @@ trim delay cell, first turn-on edge after a long idle
 * ======================================================================
 * trim_delay_idle.sp  first edge after 10 us of idle, mid code
 * ======================================================================
-.include corner.spice
-.include cells.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vdd={vdd}
 

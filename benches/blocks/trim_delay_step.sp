@@ -2,8 +2,6 @@ trim delay cell, rise and fall delay over all 16 codes
 * ======================================================================
 * trim_delay_step.sp  trim bank sweep of the delay cell
 * ======================================================================
-.include corner.spice
-.include cells.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vdd={vdd}
 
