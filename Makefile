@@ -7,13 +7,14 @@ export PDK      := ihp-sg13g2
 PYTHON  ?= python3
 BUILD   := build
 CONFIG  := signoff/anctri.toml
+CONFIGS := signoff/anctri.toml signoff/anctri_channel.toml signoff/anctri_blocks.toml signoff/anctri_crossed.toml
 CELLS   := trim_delay ls_dyn drv_pgate drv_ngate out_stage por_clamp
 NETLIST := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LAYOUT  := $(CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/anctri_channel.gds
 SIM     := $(BUILD)/signoff/anctri.sim
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout rtl seq synth unit burst trim-step trim-drift signoff pending test clean
+.PHONY: all netlist layout rtl seq synth unit burst trim-step trim-drift crossed signoff pending test clean
 
 all: netlist layout rtl
 
@@ -55,13 +56,13 @@ unit:
 
 # ---------------------------------------------------------------- main job
 # The 8-cycle burst and the energy bench at tt, from the schematic.
-burst: netlist rtl
+burst: netlist layout rtl
 	signoff sim $(CONFIG) burst --corner tt --at vddh=3.3
 	signoff sim $(CONFIG) energy --corner tt
 	$(PYTHON) scripts/plot_burst.py $(SIM).burst/spec/burst/tt_vddh_3.3/burst.txt doc/burst_tt.png
 
 # ---------------------------------------------------------------- datasheet curves
-trim-step: netlist rtl
+trim-step: netlist layout rtl
 	signoff sim $(CONFIG) trim_step --corner tt
 	$(PYTHON) scripts/plot_trim_step.py $(SIM).trim_step/spec/trim_step/tt/run.log doc/trim_step_tt.png
 
@@ -72,23 +73,32 @@ DRIFT_START ?= 10,7
 
 # signoff sim exits non-zero here because the model row has no figure yet,
 # so the record is checked for the search's own figures instead.
-trim-drift: netlist rtl
+trim-drift: netlist layout rtl
 	@mkdir -p doc/records
 	-ANCTRI_TRIM_START=$(DRIFT_START) signoff sim $(CONFIG) trim --corner tt --samples 0
 	grep -q '^code_up = ' $(SIM).trim/spec/trim/tt/command.log
 	{ echo "trim search at tt from $(DRIFT_START), schematic"; \
 	  cat $(SIM).trim/spec/trim/tt/command.log; } > doc/records/trim_drift_tt.txt
 
+# Each leaf's block bench at the crossings that the locked corners leave
+# out, on the leaf schematics; the record is committed.
+crossed: netlist
+	bash scripts/crossed.sh
+
 # ---------------------------------------------------------------- sign-off
-# Prints the pending list whatever the verdict, then passes the verdict on.
-signoff: netlist rtl
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# Runs every configuration, prints the pending list whatever the
+# verdicts, then fails if any configuration failed.
+signoff: netlist layout rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo; echo "==== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
 	@cat signoff/pending
 
-test: netlist rtl synth unit signoff
+test: netlist layout rtl synth unit signoff
 
 clean:
 	rm -rf $(BUILD)

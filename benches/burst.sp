@@ -18,7 +18,6 @@ ANCTRI burst bench, 8 cycles of 4-2-4-2 at mid trim codes
 .include $ROOT/benches/include/static_codes.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
-.include $ROOT/benches/include/op_start.spice
 
 Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 + TRIM_UP0 TRIM_UP1 TRIM_UP2 TRIM_UP3 TRIM_DN0 TRIM_DN1 TRIM_DN2 TRIM_DN3
@@ -34,7 +33,7 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 
 .control
 run
-let half = v(vddh)[0]/2
+let half = v(vddh)[length(v(vddh))-1]/2
 meas tran t_release when v(xchan.hold_n)=$&half rise=1 > /dev/null
 let release_ns = t_release*1e9
 echo "release_ns = $&release_ns"

@@ -18,7 +18,6 @@ ANCTRI energy bench, continuous 3-level then 2-level pulsing
 .include $ROOT/benches/include/element.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
-.include $ROOT/benches/include/op_start.spice
 
 * ---------------------------------------------------------------- mode
 * DWELL is sampled at START, so it changes while START is low.

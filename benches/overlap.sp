@@ -16,8 +16,8 @@ ANCTRI overlap bench, command pins driven directly
 .param code_dn = 8
 
 * ---------------------------------------------------------------- supplies
-Vvddh  VDDH     0 {vddh}
-Vvmid  vmid_src 0 {vddh/2}
+Vvddh  VDDH     0 PWL(0 0 20n {vddh})
+Vvmid  vmid_src 0 PWL(0 0 20n {vddh/2})
 Rvmid  vmid_src VMID 20
 Cvmid  VMID 0 10n
 Vvddl  VDDL     0 PWL(0 0 20n 0 220n {vdd} 2000n {vdd} 2020n 0.6 2800n 0.6
@@ -26,7 +26,6 @@ Vvddd  VDDD     0 PWL(0 0 20n 0 220n {vdd})
 
 .include $ROOT/benches/include/element.spice
 .include $ROOT/spice/anctri_channel.spice
-.include $ROOT/benches/include/op_start.spice
 
 * ---------------------------------------------------------------- command schedule
 Vpu_src pu_src 0 PWL(0 {vdd} 1200n {vdd} 1200.1n 0 1280n 0 1280.1n {vdd}

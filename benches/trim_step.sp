@@ -17,7 +17,6 @@ ANCTRI trim step bench, both banks over all 16 codes
 .include $ROOT/benches/include/element.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
-.include $ROOT/benches/include/op_start.spice
 
 * ---------------------------------------------------------------- burst of 2, DWELL 1
 Vstart start_src 0 PULSE(0 {vdd} {t_first} 0.2n 0.2n 100n {slot})

@@ -34,6 +34,26 @@ Each note gives what failed, its cause and its fix, in the order met.
     keeper on the timing node followed by a separate OUTB driver; a Schmitt
     stage or a keeper on the large inverter did not help.
 
+2.2 First edge after an idle gap
+    The bottom plates of switched-off bank units floated, leaked towards
+    VSS during an idle gap and were clamped below VSS on the next fall of
+    the timing node, so they loaded it like switched-on units for one edge.
+    After 10 us of idle at mid code the first turn-on came 0.42 ns late at
+    ss_hot and 0.37 ns late at ff_hot (benches/blocks/trim_delay_idle.sp).
+    Each bit now has a PMOS from its bottom plates to the timing node, on
+    while the bit is clear, so an off unit is shorted and never floats out
+    of range. The first edge is now within 1 ps of the middle ones.
+
+2.3 Uneven steps with the bottom-plate ties
+    Minimum-size ties made the steps uneven (0.110 to 0.171 ns at tt),
+    because one small PMOS lagged its eight off units of bit 3 near the
+    switching point while it kept up with the one unit of bit 0. The ties
+    are now sized with their units (0.3 to 2.4 um), which gave steps of
+    0.110 to 0.116 ns, and the starving device was lengthened from 2.6 to
+    3 um to bring the step back to 0.124 to 0.131 ns with a range of at
+    least 0.88 ns at tt. The mid-code delay grew from 2.45 to 3.08 ns at tt
+    and to 5.39 ns at ss_hot.
+
 3. Output stage
 ===============
 
@@ -72,14 +92,24 @@ Each note gives what failed, its cause and its fix, in the order met.
     release with a 17 uA spike. Fixed with a load split in series and a
     short bypass device gated from the first inverter.
 
+4.5 Release against mismatch
+    The 0.3 x 2.9 um detector had a release sigma of about 7.5 mV. Scaled
+    to 0.9 x 8.7 um at the same W/L, the release rose by 90 mV (the narrow
+    device's threshold had been lower), to 1.05 V at ss_cold with VDDH
+    3.0 V, and the clamp never released at 3.6 V within the margin bench.
+    At 2 x 8.7 um the trip at 3.0 V fell to 13 mV above the lowest VDDL at
+    which the level shifter switches. At 1.5 x 8.7 um the release lies at
+    1.024 and 0.957 V (VDDH 3.6 and 3.0 V) with a sigma of about 1.4 mV
+    over ten samples, so both margins exceed 6 sigma of the 3 mV budget.
+
 5. Benches and measurement
 ==========================
 
 5.1 Run time of the burst bench
     The first burst bench took 86 to 120 s of CPU. Its 1.5 us of idle
-    power-up with the 100 MHz clock alone cost 28 s. VDDH and VMID now stand
-    at their values at the operating point and VDDL ramps over 0.2 us, and
-    the time step is 0.5 ns with gear integration.
+    power-up with the 100 MHz clock alone cost 28 s. VDDL ramps over 0.2 us
+    and the time step is 0.5 ns with gear integration. VDDH and VMID then
+    stood at their values at the operating point, which 5.11 changed.
 
 5.2 Trapezoidal integration
     Trapezoidal integration read HD2 1.6 dB away from gear integration at
@@ -119,6 +149,7 @@ Each note gives what failed, its cause and its fix, in the order met.
     small' at TRIM_UP1, a static pin that reached only a switch gate
     through the bench's 1 kohm. The trim pins now carry the estimated wire
     load of their route to the banks (10 fF each), and the run completes.
+    The drawn channel's extraction has since replaced the estimated loads.
 
 5.8 Timestep too small in the power-on bench
     The por bench at ss_cold stopped with 'timestep too small' at SWP_CMD
@@ -135,3 +166,44 @@ Each note gives what failed, its cause and its fix, in the order met.
 5.10 Measure lines taken for figures
     ngspice prints every meas result as name = value, which the runners
     read as figures. Block benches send meas output to /dev/null.
+
+5.11 Operating point with the driver interlock
+    With the interlocked drivers, the operating point with VDDH up and
+    VDDL at 0 failed or came out as NaN in some decks, and only gmin
+    stepping rescued it in others. A net name that the interlock reused
+    (pd_on, already the inverted pull-down command) caused the NaN in the
+    first case. Every channel bench now starts with all supplies at 0 and
+    ramps VDDH and VMID in 20 ns, so the operating point is trivial. VMID
+    settles through its 20 ohm and 10 nF to under 2 mV by the middle
+    cycles of the burst.
+
+5.12 Vectors lost between runs
+    In the clamp's margin bench, vectors made after the first tran vanished
+    with the next run, so the figures printed empty. Every result vector is
+    now made before the first tran and written by index.
+
+5.13 Run time of the level-shifter sweep
+    The sweep for the lowest switching VDDL took 10 s a step with 10 ps
+    steps over 60 ns. It now runs 22 ns at 50 ps steps, and the whole
+    margin bench takes about 27 s.
+
+6. Gate drivers
+===============
+
+6.1 Ratioed interlock
+    A first interlock pulled the drivers' first-stage node low through
+    NMOS devices gated by the other devices' active flags, against the
+    PMOS stack. The stack still raised the node far enough to bring a gate
+    past its threshold, and the overlap bench read 1.06 ns of pull-up and
+    pull-down overlap at the clamp's release with PU commanded, and 0.7 to
+    1.1 ns with a command asserted 5 ns early. The flags now also head the
+    PMOS stack, so the node is held low with no fight.
+
+6.2 Energy of the interlock
+    With a three-stage sense of each gate and a NOR of the flags with an
+    inverter ahead of the stack, the energy ratio rose from 0.61 to 0.663,
+    over the 0.65 row: slow inner sense nodes set a crowbar in the next
+    stage, and the NOR's output toggled several times a cycle in every
+    driver. A one-stage sense for the PMOS gates (an NMOS gate is its own
+    flag) gave 0.645, and the flags driving the stack directly, with no
+    inner node that toggles, 0.621 at tt on the schematic.

@@ -248,12 +248,14 @@ stack $x_jog $y_pin 3 5
 hwire metal3 $y_pin $x_jog $x_over 0.3
 
 # ---------------------------------------------------------------- trim bits of SWN and SWP
-# B0 to B2 tie to the VSS strap under them, B3 runs down to the VDDL rail.
-foreach k {1 2} {
+# SWN runs at code 8 and SWP at code 10, which offsets the later SWN turn-on
+# that its longer gate and flag wiring gives. Set bits run down to the
+# VDDL rail, clear bits tie to the VSS strap under them.
+foreach {k high} {1 {3} 2 {3 1}} {
     set x0 [expr {$k * $tile_w}]
     foreach {bit x} $trim_bit {
         set x [expr {$x0 + $x}]
-        if {$bit == 3} {
+        if {$bit in $high} {
             vwire metal2 $x [expr {$y_vddl_rail - 0.25}] [expr {$y_trim + 0.3}]
             via 2 $x $y_vddl_rail
         } else {

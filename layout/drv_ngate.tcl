@@ -13,6 +13,7 @@ set track_low     3.75
 set track_high    4.35
 set jog_low       4.9
 set jog_high      5.4
+set flag_tracks  {2.55 3.15 4.95}
 set out_x        12.0
 set out_half      0.3
 set pin_half      0.15
@@ -142,16 +143,12 @@ proc track {y args} {
 load drv_ngate_draw -force
 
 # ---------------------------------------------------------------- devices
-# Interlock, NOR3 of the OTHER flags and its inverter
-pmos MPC  2.22  0.6  0.5 3
-nmos MNC  2.22  0.3  0.6 3
-pmos MPB  4.78  0.6
-nmos MNB  4.73  0.3
+# Flag pull-downs on n1 and series chain to p0
+nmos MNL  2.22  0.3  0.6 3
+pmos MPL  5.58  1.6  0.5 3
 
-# n1 stage: MPX heads MP2, MP1 and MP3. MN1, MN2 and MN3 share one
+# n1 stage: MPL heads MP2, MP1 and MP3. MN1, MN2 and MN3 share one
 # active, with n2 on both outer columns of MN1 and MN2.
-pmos MPX  6.46  2.4
-nmos MNX  6.36  0.6
 pmos MP21 8.53  1.2  0.5 2
 nmos MNA  8.97  0.8  0.6 3
 pmos MP3  10.60 0.6
@@ -172,36 +169,27 @@ rect nwell  0 [expr {$p_top - 2.4 - 0.62}] $width $height
 rect hvnsd  0.7 [expr {$p_top + 0.8}]  23.3 [expr {$p_top + 1.16}]
 rect hvnsc  0.8 [expr {$p_top + 0.9}]  23.2 [expr {$p_top + 1.06}]
 
-foreach {name k} {MNC 0 MNC 2 MNB 0 MNX 0 MNA 3 MN5 1 MN4 1
-                  MPC 0 MPB 0 MPX 0 MP5 1 MP4 1} {
+foreach {name k} {MNL 0 MNL 2 MNA 3 MN5 1 MN4 1
+                  MPL 0 MP5 1 MP4 1} {
     supply $name $k
 }
 
 # ---------------------------------------------------------------- interlock
-foreach k {0 1 2} yj [list $jog_low {} $jog_low] {
-    set n [gt MNC $k]
+# The chain takes OTHER2 at its VDDH end, so each flag crosses over
+# to its PMOS gate on a Metal1 track of its own.
+foreach k {0 1 2} y $flag_tracks {
+    set n [gt MNL $k]
+    set p [gt MPL [expr {2 - $k}]]
     riser [list [lindex $n 0] $vss_top] $n
-    riser $n [gt MPC $k] $yj
+    riser $n [list [lindex $n 0] $y]
+    riser [list [lindex $p 0] $y] $p
+    track $y [lindex $n 0] [lindex $p 0]
 }
 
-set clear_left  [sd MNC 1]
-set clear_right [sd MNC 3]
-set clear_gate  [gt MNB 0]
-riser $clear_left  [list [lindex $clear_left 0] $track_low]
-riser $clear_right [sd MPC 3] $jog_high
-riser $clear_gate  [gt MPB 0] $jog_low
-track $track_low [lindex $clear_left 0] [lindex $clear_right 0] [lindex $clear_gate 0]
-
-set blocked [sd MNB 1]
-riser $blocked [sd MPB 1]
-set mnx_gate [gt MNX 0]
-riser $mnx_gate [gt MPX 0] $jog_low
-track $track_high [lindex $blocked 0] [lindex $mnx_gate 0]
-
 # ---------------------------------------------------------------- n1 stage
-# p0 joins MPX and MP2, and n1 joins MP1 and MP3, on Metal1 across the
+# p0 joins MPL and MP2, and n1 joins MP1 and MP3, on Metal1 across the
 # gaps between their actives. n2 runs under MNA on Metal1.
-foreach {left right} {MPX MP21 MP21 MP3} {
+foreach {left right} {MPL MP21 MP21 MP3} {
     lassign [dict get $devices $left] x w l nf
     rect metal1 [expr {[column $left $nf] - 0.13}] [expr {$p_top - 0.5}] \
         [expr {[column $right 0] + 0.13}] [expr {$p_top - 0.2}]
@@ -217,21 +205,21 @@ foreach k {0 1 2} yj [list $jog_low {} $jog_low] pmos_gate {{MP21 0} {MP21 1} {M
     riser $n [gt {*}$pmos_gate] $yj
 }
 
-set p0_left  [sd MPX 1]
+set p0_left  [sd MPL 3]
 set p0_right [sd MP3 1]
 riser $p0_left  [list [lindex $p0_left 0] $track_high]
 riser $p0_right [list [lindex $p0_right 0] $track_high]
 track $track_high [lindex $p0_left 0] [lindex $p0_right 0]
 
-set n1_nmos [sd MNA 1 [expr {$n_bottom + 0.5}]]
-set n1_mnx  [sd MNX 1]
-set n1_pmos [sd MP21 2]
 set n1_gate [gt MN4 0]
-riser $n1_nmos [list [lindex $n1_nmos 0] $track_low]
-riser $n1_mnx  [list [lindex $n1_mnx 0] $track_low]
-riser $n1_pmos [list [lindex $n1_pmos 0] $track_low]
 riser $n1_gate [gt MP4 0] $jog_low
-track $track_low [lindex $n1_mnx 0] [lindex $n1_nmos 0] [lindex $n1_pmos 0] [lindex $n1_gate 0]
+
+set n1_xs [list [lindex $n1_gate 0]]
+foreach point [list [sd MNL 1] [sd MNL 3] [sd MNA 1 [expr {$n_bottom + 0.5}]] [sd MP21 2]] {
+    riser $point [list [lindex $point 0] $track_low]
+    lappend n1_xs [lindex $point 0]
+}
+track $track_low {*}$n1_xs
 
 # ---------------------------------------------------------------- output inverter
 set n3 [sd MN4 0]
@@ -258,7 +246,7 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 foreach name {OTHER0 OTHER1 OTHER2 FOFF IN FON_N} x [list \
-        [gate_x MNC 0] [gate_x MNC 1] [gate_x MNC 2] \
+        [gate_x MNL 0] [gate_x MNL 1] [gate_x MNL 2] \
         [gate_x MNA 0] [gate_x MNA 1] [gate_x MNA 2]] {
     rect metal2 [expr {$x - $pin_half}] 0 [expr {$x + $pin_half}] $vss_top
     pin $name metal2 [expr {$x - $pin_half}] 0 [expr {$x + $pin_half}] $vss_top

@@ -13,6 +13,7 @@ set track_low     3.75
 set track_high    4.35
 set jog_low       4.9
 set jog_high      5.4
+set flag_tracks  {2.55 3.15 4.95}
 set out_x        12.0
 set out_half      0.3
 set pin_half      0.15
@@ -140,16 +141,13 @@ proc track {y args} {
 load drv_pgate_draw -force
 
 # ---------------------------------------------------------------- devices
-# Interlock, NOR3 of the OTHER flags and its inverter
-pmos MPC  3.13  0.6  0.5 3
-nmos MNC  3.13  0.3  0.6 3
-pmos MPB  5.69  0.6
-nmos MNB  5.64  0.3
+# Flag pull-downs on n1 and series chain to p0
+nmos MNL  3.13  0.3  0.6 3
+pmos MPL  6.49  1.6  0.5 3
 
-# n1 stage: MPX heads MP2 and MP1; MNX, MN2 and MN1 share one active
-pmos MPX  7.37  2.4
+# n1 stage: MPL heads MP2 and MP1; MN2 and MN1 share one active
 pmos MP21 9.44  1.2  0.5 2
-nmos MNA  9.0   0.6  0.6 3
+nmos MNA  9.49  0.6  0.6 2
 
 # Output inverter
 pmos MP3  $out_x 1.5 0.5 2
@@ -169,54 +167,47 @@ rect nwell  0 [expr {$p_top - 2.4 - 0.62}] $width $height
 rect hvnsd  0.7 [expr {$p_top + 0.8}]  23.3 [expr {$p_top + 1.16}]
 rect hvnsc  0.8 [expr {$p_top + 0.9}]  23.2 [expr {$p_top + 1.06}]
 
-foreach {name k} {MNC 0 MNC 2 MNB 0 MNA 0 MNA 2 MN3 0 MNS1 0
-                  MPC 0 MPB 0 MPX 0 MP3 0 MP3 2 MPS1 0} {
+foreach {name k} {MNL 0 MNL 2 MNA 1 MN3 0 MNS1 0
+                  MPL 0 MP3 0 MP3 2 MPS1 0} {
     supply $name $k
 }
 
 # ---------------------------------------------------------------- interlock
-foreach k {0 1 2} yj [list $jog_low {} $jog_low] {
-    set n [gt MNC $k]
+# The chain takes OTHER2 at its VDDH end, so each flag crosses over
+# to its PMOS gate on a Metal1 track of its own.
+foreach k {0 1 2} y $flag_tracks {
+    set n [gt MNL $k]
+    set p [gt MPL [expr {2 - $k}]]
     riser [list [lindex $n 0] $vss_top] $n
-    riser $n [gt MPC $k] $yj
+    riser $n [list [lindex $n 0] $y]
+    riser [list [lindex $p 0] $y] $p
+    track $y [lindex $n 0] [lindex $p 0]
 }
 
-set clear_left  [sd MNC 1]
-set clear_right [sd MNC 3]
-set clear_gate  [gt MNB 0]
-riser $clear_left  [list [lindex $clear_left 0] $track_low]
-riser $clear_right [sd MPC 3] $jog_high
-riser $clear_gate  [gt MPB 0] $jog_low
-track $track_low [lindex $clear_left 0] [lindex $clear_right 0] [lindex $clear_gate 0]
-
-set blocked [sd MNB 1]
-riser $blocked [sd MPB 1]
-set mpx_gate [gt MPX 0]
-set mnx_gate [gt MNA 0]
-riser $mpx_gate [list [lindex $mpx_gate 0] $track_high]
-riser $mnx_gate [list [lindex $mnx_gate 0] $track_high]
-track $track_high [lindex $blocked 0] [lindex $mpx_gate 0] [lindex $mnx_gate 0]
-
-# ---------------------------------------------------------------- n1 stage
-# p0 joins MPX and MP2 on Metal1 across the gap between their actives
-rect metal1 [expr {[column MPX 1] - 0.13}] [expr {$p_top - 0.5}] \
+# p0 joins MPL and MP2 on Metal1 across the gap between their actives
+rect metal1 [expr {[column MPL 3] - 0.13}] [expr {$p_top - 0.5}] \
     [expr {[column MP21 0] + 0.13}] [expr {$p_top - 0.2}]
 
-set hold [gt MNA 1]
+# ---------------------------------------------------------------- n1 stage
+set hold [gt MNA 0]
 riser [list [lindex $hold 0] $vss_top] $hold
 riser $hold [gt MP21 0]
 
-set in [gt MNA 2]
+set in [gt MNA 1]
 riser [list [lindex $in 0] $vss_top] $in
 riser $in [gt MP21 1] $jog_low
 
-set n1_left  [sd MNA 1]
-set n1_right [sd MNA 3]
+set n1_right [sd MNA 2]
 set n1_gate  [gt MN3 0]
-riser $n1_left  [list [lindex $n1_left 0] $track_low]
 riser $n1_right [sd MP21 2] $jog_high
 riser $n1_gate  [gt MP3 0] $jog_low
-track $track_low [lindex $n1_left 0] [lindex $n1_right 0] [lindex $n1_gate 0]
+
+set n1_xs [list [lindex $n1_right 0] [lindex $n1_gate 0]]
+foreach point [list [sd MNL 1] [sd MNL 3] [sd MNA 0]] {
+    riser $point [list [lindex $point 0] $track_low]
+    lappend n1_xs [lindex $point 0]
+}
+track $track_low {*}$n1_xs
 
 # ---------------------------------------------------------------- output inverter
 # Both MP3 gates share one Metal1 bar at the height of the kit's pads
@@ -250,8 +241,8 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 foreach name {OTHER0 OTHER1 OTHER2 HOLD IN ON} x [list \
-        [gate_x MNC 0] [gate_x MNC 1] [gate_x MNC 2] \
-        [gate_x MNA 1] [gate_x MNA 2] [column MNS1 1]] {
+        [gate_x MNL 0] [gate_x MNL 1] [gate_x MNL 2] \
+        [gate_x MNA 0] [gate_x MNA 1] [column MNS1 1]] {
     rect metal2 [expr {$x - $pin_half}] 0 [expr {$x + $pin_half}] $vss_top
     pin $name metal2 [expr {$x - $pin_half}] 0 [expr {$x + $pin_half}] $vss_top
 }

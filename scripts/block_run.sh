@@ -38,7 +38,7 @@ rm -rf "$run"; mkdir -p "$run"
   echo ".lib $kit/libs.tech/ngspice/models/cornerRES.lib res_$res"
   echo ".lib $kit/libs.tech/ngspice/models/cornerCAP.lib cap_$cap"
   echo ".temp $temp"
-  echo ".param vdd=$vdd vddh=$vddh"
+  echo ".param vdd=$vdd vddd=$vdd vddh=$vddh"
 } > "$run/corner.spice"
 cat "$root"/build/xschem/*.spice > "$run/cells.spice"
 # The corner and the cells go in after the title line, as sign-off

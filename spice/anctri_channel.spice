@@ -1,7 +1,9 @@
 * ======================================================================
 * anctri_channel.spice  one transmit channel above the leaf cells
 * ======================================================================
-* Needs the leaf cells (build/xschem).
+* Needs the leaf cells (build/xschem). The drawn channel
+* (layout/anctri_channel.tcl) matches this netlist, and its extraction
+* stands in for it in every bench, wiring capacitance included.
 
 * ---------------------------------------------------------------- macro
 .subckt anctri_channel PU_CMD SWN_CMD SWP_CMD PD_CMD_N
@@ -14,15 +16,14 @@
 * that every path turns its device on with a rising, trimmed edge.
 XMpd_inv_n pd_in PD_CMD_N VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMpd_inv_p pd_in PD_CMD_N VDDL VDDL sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-Xw_pu_cmd  PU_CMD   VSS cparasitic C=15f
-Xw_sn_cmd  SWN_CMD  VSS cparasitic C=15f
-Xw_sp_cmd  SWP_CMD  VSS cparasitic C=15f
-Xw_pd_cmd  PD_CMD_N VSS cparasitic C=15f
 
 * ---------------------------------------------------------------- trim delay
+* SWN runs at mid code 8 and SWP at code 10, two steps later, which takes
+* out the later SWN turn-on of the drawn channel, whose SWN gate carries
+* 17 fF more wire as the interlock flag of two drivers.
 Xtd_pu  PU_CMD  pu_d pu_db TRIM_UP0 TRIM_UP1 TRIM_UP2 TRIM_UP3 VDDL VSS trim_delay
 Xtd_sn  SWN_CMD sn_d sn_db VSS VSS VSS VDDL                     VDDL VSS trim_delay
-Xtd_sp  SWP_CMD sp_d sp_db VSS VSS VSS VDDL                     VDDL VSS trim_delay
+Xtd_sp  SWP_CMD sp_d sp_db VSS VDDL VSS VDDL                    VDDL VSS trim_delay
 Xtd_pd  pd_in   pd_d pd_db TRIM_DN0 TRIM_DN1 TRIM_DN2 TRIM_DN3 VDDL VSS trim_delay
 
 * ---------------------------------------------------------------- level shifters
@@ -50,28 +51,4 @@ Xout    pu_g sn_g sp_g pd_g OUT VMID VDDH VSS out_stage
 * ---------------------------------------------------------------- power-on clamp
 Xpor    VDDL hold hold_n VDDH VSS por_clamp
 
-* ---------------------------------------------------------------- estimated wire loads
-* Gate nets run from the driver row to the output devices, the hold
-* pair along all four paths, VMID and OUT across the output stage, and
-* the trim pins from the macro's edge to the two banks.
-Xw_pu_g   pu_g   VSS cparasitic C=8f
-Xw_sn_g   sn_g   VSS cparasitic C=8f
-Xw_sp_g   sp_g   VSS cparasitic C=8f
-Xw_pd_g   pd_g   VSS cparasitic C=8f
-Xw_hold   hold   VSS cparasitic C=20f
-Xw_hold_n hold_n VSS cparasitic C=20f
-Xw_out    OUT    VSS cparasitic C=30f
-Xw_vmid   VMID   VSS cparasitic C=30f
-Xw_pu_hb  pu_hb  VSS cparasitic C=2f
-Xw_sn_hb  sn_hb  VSS cparasitic C=2f
-Xw_sp_hb  sp_hb  VSS cparasitic C=2f
-Xw_pd_h   pd_h   VSS cparasitic C=2f
-Xw_trim_up0 TRIM_UP0 VSS cparasitic C=10f
-Xw_trim_up1 TRIM_UP1 VSS cparasitic C=10f
-Xw_trim_up2 TRIM_UP2 VSS cparasitic C=10f
-Xw_trim_up3 TRIM_UP3 VSS cparasitic C=10f
-Xw_trim_dn0 TRIM_DN0 VSS cparasitic C=10f
-Xw_trim_dn1 TRIM_DN1 VSS cparasitic C=10f
-Xw_trim_dn2 TRIM_DN2 VSS cparasitic C=10f
-Xw_trim_dn3 TRIM_DN3 VSS cparasitic C=10f
 .ends anctri_channel

@@ -10,7 +10,7 @@ trim delay cell, first turn-on edge after a long idle
 * ----------------------------------------------------------------------
 VL    VDDL_S  0      {vdd}
 RL    VDDL_S  VDDL   10
-VD    VDDD    0      {vdd}
+VD    VDDD    0      {vddd}
 VH    VDDH_S  0      {vddh}
 RH    VDDH_S  VDDH   10
 
@@ -28,12 +28,10 @@ VB3   B3      0      {vdd}
 XDUT  IN OUT OUTB 0 0 0 B3 VDDL 0  trim_delay
 
 * ----------------------------------------------------------------------
-* level shifter inputs and wire
+* next stage: the level shifter, released, and its input wires
 * ----------------------------------------------------------------------
-XLP   DRAIN_P OUT    0  0  sg13_hv_nmos w=4u l=0.6u ng=1 m=1
-XLN   DRAIN_N OUTB   0  0  sg13_hv_nmos w=4u l=0.6u ng=1 m=1
-XRP   VDDH  DRAIN_P  0  rppd w=0.5e-6 l=38.6e-6 m=1 b=0
-XRN   VDDH  DRAIN_N  0  rppd w=0.5e-6 l=38.6e-6 m=1 b=0
+VM    VMID    0      {vddh/2}
+XLS   OUT OUTB LS_H LS_HB 0 VDDH VMID VDDH 0  ls_dyn
 XWP   OUT   0  cparasitic C=3f
 XWN   OUTB  0  cparasitic C=3f
 
