@@ -14,7 +14,7 @@ LAYOUT  := $(CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/anctri_channel.gds
 SIM     := $(BUILD)/signoff/anctri.sim
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout rtl seq synth unit burst trim-step trim-drift crossed signoff pending test clean
+.PHONY: all netlist layout rtl seq synth unit burst trim-step trim-drift crossed skewed mismatch power-down signoff pending test clean
 
 all: netlist layout rtl
 
@@ -84,6 +84,40 @@ trim-drift: netlist layout rtl
 # out, on the leaf schematics; the record is committed.
 crossed: netlist
 	bash scripts/crossed.sh
+
+# Runs of the extracted channel too long for CI, from benches/records/
+# records.toml; each record is committed, failures too.
+RECORDS := benches/records/records.toml
+SKEWED  := sf_cold sf_hot fs_cold fs_hot
+
+skewed: netlist layout rtl
+	@mkdir -p doc/records $(BUILD)/records
+	@for corner in $(SKEWED); do \
+	  signoff sim $(RECORDS) trim --corner $$corner --out $(BUILD)/records/skewed_$$corner \
+	    > $(BUILD)/records/skewed_$$corner.log 2>&1 & \
+	done; wait
+	@{ echo "trim search at the skewed corners, extracted channel, made by make skewed"; \
+	  for corner in $(SKEWED); do \
+	    grep -h "^trim $$corner" $(BUILD)/records/skewed_$$corner.log \
+	      || echo "trim $$corner: no figures, see $(BUILD)/records/skewed_$$corner.log"; \
+	  done; } > doc/records/skewed.txt
+	@cat doc/records/skewed.txt
+
+mismatch: netlist layout rtl
+	@mkdir -p doc/records $(BUILD)/records
+	-signoff sim $(RECORDS) burst --corner tt --at vddh=3.3 --out $(BUILD)/records/mismatch \
+	  > $(BUILD)/records/mismatch.log 2>&1
+	@{ echo "8-cycle burst at mid codes on fixed-seed mismatch samples at tt, extracted channel, made by make mismatch"; \
+	  $(PYTHON) scripts/record_samples.py $(BUILD)/records/mismatch/spec/burst; } > doc/records/mismatch.txt
+	@cat doc/records/mismatch.txt
+
+power-down: netlist layout rtl
+	@mkdir -p doc/records $(BUILD)/records
+	-signoff sim $(RECORDS) power_down --corner tt --out $(BUILD)/records/power_down \
+	  > $(BUILD)/records/power_down.log 2>&1
+	@{ echo "VDDH falling in 1 us with VMID on its 10 nF, extracted channel at tt, made by make power-down"; \
+	  grep -h "^power_down tt" $(BUILD)/records/power_down.log; } > doc/records/power_down.txt
+	@cat doc/records/power_down.txt
 
 # ---------------------------------------------------------------- sign-off
 # Runs every configuration, prints the pending list whatever the

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+# ======================================================================
+# record_samples.py  table of a bench's figures over mismatch samples
+# ======================================================================
+import re
+import sys
+from pathlib import Path
+
+NAMES = ("hd2_dbc", "hd3_dbc", "dsw_ns", "dsw_area_ns", "dpn_ns", "good_cycles")
+
+
+def figures(log: Path) -> dict[str, str]:
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match and match.group(1) in NAMES:
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def main() -> int:
+    if len(sys.argv) != 2:
+        print("usage: record_samples.py BENCH_FOLDER", file=sys.stderr)
+        return 2
+    runs = sorted(Path(sys.argv[1]).glob("*sample_*"),
+                  key=lambda path: int(re.search(r"sample_(\d+)", path.name).group(1)))
+    if not runs:
+        print(f"record_samples: no sample runs under {sys.argv[1]}", file=sys.stderr)
+        return 1
+    print("sample " + " ".join(NAMES))
+    missing = 0
+    for run in runs:
+        found = figures(run / "run.log") if (run / "run.log").is_file() else {}
+        missing += len(found) < len(NAMES)
+        sample = re.search(r"sample_(\d+)", run.name).group(1)
+        print(sample + " " + " ".join(found.get(name, "none") for name in NAMES))
+    print(f"{len(runs)} samples, {missing} with figures missing")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
