@@ -14,7 +14,7 @@ LAYOUT  := $(CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/anctri_channel.gds
 SIM     := $(BUILD)/signoff/anctri.sim
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout rtl seq synth unit burst trim-step trim-drift crossed skewed mismatch power-down signoff pending test clean
+.PHONY: all netlist layout rtl seq synth unit burst trim-step trim-drift crossed skewed mismatch power-down layout-png signoff pending test clean
 
 all: netlist layout rtl
 
@@ -36,6 +36,11 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout of $* was not written, see $(BUILD)/layout/$*.log"; exit 1; }
 
 $(BUILD)/layout/anctri_channel.gds: $(CELLS:%=$(BUILD)/layout/%.gds)
+
+# The datasheet's picture of the channel, made with the kit's colours
+PYTHON_EXE ?= python3
+layout-png: layout
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/anctri_channel.gds doc/layout.png
 
 # ---------------------------------------------------------------- sequencer
 rtl: $(BUILD)/rtl/anctri_seq_cosim.vvp
