@@ -44,8 +44,9 @@ unless a row says otherwise, and each names the bench that made it.
      - serious
      - Recorded make target at sf and fs running the trim search and the
        level shifters.
-     - Make target of the next step.
-     - Not built yet, listed in signoff/pending (``skewed_corners``).
+     - ``make skewed`` on the extracted channel (benches/records/records.toml),
+       recorded in doc/records/skewed.txt.
+     - See R20 and the record.
    * - R4
      - About 290 CPU-minutes of CI.
      - serious
@@ -92,9 +93,10 @@ unless a row says otherwise, and each names the bench that made it.
      - Reset dropped the pull-up and raised the pull-down at one instant.
      - minor
      - Reset withdraws PU, SWN and SWP and asserts the pull-down one falling
-       edge later.
-     - ``seq`` bench resets in every level.
-     - Covered.
+       edge later. Replaced under R13: reset now asserts the pull-down at
+       once and the drivers' interlock keeps the two apart.
+     - ``seq`` bench resets in every level; ``overlap`` bench.
+     - Covered (R13).
    * - R10
      - A 0.10 ns trim step gives only 0.70 ns above mid code.
      - minor
@@ -107,8 +109,11 @@ unless a row says otherwise, and each names the bench that made it.
        the switch PMOS junction.
      - minor
      - The datasheet states that VMID must follow VDDH/2.
-     - Recorded power-down run with the drawn channel.
-     - Not built yet, listed in signoff/pending (``power_down_run``).
+     - ``make power-down`` on the extracted channel, recorded in
+       doc/records/power_down.txt.
+     - Recorded. With VDDH falling in 1 us and VMID held by its 10 nF, VMID
+       stands up to 1.54 V above VDDH and its pin delivers up to 8.7 mA.
+       The README states the rule.
    * - R12
      - A search can drift along equal code differences and raise HD3.
      - minor
@@ -146,7 +151,113 @@ It was checked by simulation and entered here with its outcome.
        ``function_typ`` and ``function``).
      - Fixed.
 
-3. Budgets of the plan
+3. Review of the first cut
+==========================
+
+The first cut (schematic, every corner, three mismatch samples) was read
+again as netlists, RTL, benches and waveforms. The findings below are
+faults that no row caught. Figures give their source and the run or bench
+that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R13
+     - With the clock stopped and RST_N low, two falling-edge flops without
+       reset left the pull-down command unknown, so OUT could float after
+       the clamp's release; a reset in mid-burst left 0.4 to 1.4 ns of dead
+       time.
+     - serious
+     - The falling-edge copy of the level is reset with RST_N, so the
+       pull-down is commanded on at once, clock or no clock. Each driver
+       turns its device on only while the active flags of the devices it
+       would short are low: the flags head the driver's first-stage stack
+       and pull its node down, with no ratio. PMOS gates make their flag
+       through one skewed inverter; an NMOS gate is its own flag.
+     - ``seq`` bench with a reset under a stopped clock (the old RTL fails
+       it 12 times); ``overlap`` bench driving the command pins directly
+       (zero and negative dead time between every pair on different rails,
+       three releases and two trips of the clamp), rows ``overlap`` and
+       ``interlock_missed``; ``por`` starts its clock once VDDD is up.
+     - Fixed. No overlap at the four corners (schematic, before the
+       drawing; the extracted figures are in the README).
+   * - R14
+     - The 0.3 x 2.9 um detector gave a release sigma of about 7.5 mV, a
+       5 sigma release margin and a 2 sigma trip margin at ss_cold.
+     - serious
+     - Detector of 1.5 x 8.7 um, release centred between the 1.08 V
+       minimum and the level shifter's lowest working VDDL.
+     - Clamp margin bench (benches/blocks/por_clamp_margin.sp) on ten
+       fixed-seed samples at ss_cold, VDDH 3.0 and 3.6 V, rows of
+       signoff/anctri_blocks.toml: release sigma, release margin, trip
+       margin against the sample's own level shifter, release delay at
+       VDDL 1.08 V.
+     - Fixed. Sigma about 1.4 mV; release margins of at least 50 mV, trip
+       margins of at least 34 mV, release within 0.50 us (schematic).
+   * - R15
+     - Floating bottom plates of off units loaded the first edges after an
+       idle gap.
+     - minor
+     - A PMOS per bit shorts each off unit to the timing node, sized with
+       its units.
+     - benches/blocks/trim_delay_idle.sp at ss_hot and ff_hot, recorded in
+       doc/records/trim_delay_idle.txt.
+     - Fixed. The first edge was 0.42 ns (ss_hot) and 0.37 ns (ff_hot)
+       late, and is now within 1 ps of the middle ones (schematic).
+   * - R16
+     - Seven good cycles and a stray pulse read as eight.
+     - minor
+     - Pulses after the burst are counted on their own (``stray_pulses``)
+       and each takes one from ``good_cycles``.
+     - tests/test_measure.py, ``test_stray_pulse_after_seven_good_cycles``.
+     - Fixed.
+   * - R17
+     - The step row takes magnitudes, so a backward step passes.
+     - minor
+     - ``trim_step`` prints the smallest signed step of each bank.
+     - Rows ``step_up_monotonic`` and ``step_dn_monotonic`` (at least
+       0.01 ns) in signoff/anctri.toml.
+     - Covered.
+   * - R18
+     - VDDD at 1.08 V under VDDL at 1.32 V leaves the delay cell's input
+       PMOS partly on in three paths.
+     - minor
+     - None needed: the skew is harmless.
+     - Crossed corners ``vddd_low`` and ``vddd_high`` (``make crossed``),
+       row ``delay_crossed_supply`` in signoff/anctri_crossed.toml.
+     - Shown. The mid-code delay moves by -0.009 ns (VDDL 1.32 V) and
+       +0.010 ns (VDDL 1.08 V) against VDDD equal to VDDL, and the pull-down
+       path's own VDDL inverter sees the same offset.
+   * - R19
+     - The level shifter's working point was shown at VDDH 3.6 V only.
+     - minor
+     - None needed.
+     - Clamp margin bench at VDDH 3.0 V (ss_cold); row ``shifter_skewed``
+       at sf and fs with VDDH 3.0 V in signoff/anctri_crossed.toml.
+     - Shown. At VDDH 3.0 V the shifter switches down to 0.84 V at ss_cold,
+       at least 34 mV under the clamp's trip on every sample.
+   * - R20
+     - Dsw at the 50% crossings understates the switch error that HD2
+       sees when the two halves' step shapes differ.
+     - minor
+     - ``burst`` and ``trim`` print the area-equivalent skew
+       (``dsw_area_ns``) beside Dsw. The drawn channel's SWN gate carries
+       17 fF more wire than the SWP gate as an interlock flag, which made
+       Dsw -0.27 ns at tt and -0.43 ns at ss_hot; the SWP delay cell now
+       runs at code 10, two steps after the SWN cell.
+     - Extracted bursts at the locked corners; ``make skewed``.
+     - Fixed at the locked corners: Dsw -0.11 to +0.00 ns and area skew
+       -0.22 to +0.09 ns at mid codes (extracted). The skewed corners are
+       in doc/records/skewed.txt.
+
+4. Budgets of the plan
 ======================
 
 The plan's budgets are targets, not rows of the specification. The ones

@@ -45,8 +45,17 @@ set y_vddl_rail     0.75
 set row_inp        [expr {$y_trim_top + 0.6}]
 set row_inn        [expr {$y_trim_top + 1.4}]
 set row_jog        [expr {$y_ls + $ls_h + 0.6}]
-array set track    [list pd_g      [expr {$row_jog + 0.9}] sn_g      [expr {$row_jog + 1.8}] \
-                         sp_active [expr {$row_jog + 2.7}] pu_active [expr {$row_jog + 3.6}]]
+
+# Flag tracks on Metal5, listed from the driver row down. The top one
+# runs on the driver pin row, over the VSS rail of the drivers, and the
+# bottom one over the VDDH rail of ls_dyn.
+set row_pin        [expr {$y_drv + 0.4}]
+set flag_order     {sn_g pu_active pd_g sp_active}
+set flag_pitch      2.5
+set flag_width      0.2
+foreach name $flag_order {
+    set track($name) [expr {$row_pin - [lsearch $flag_order $name] * $flag_pitch}]
+}
 
 # Power-on clamp, its top strap level with the VDDH strap of out_stage.
 # The gap keeps its n-well 1.8 um from the VDDL well of trim_delay.
@@ -287,7 +296,7 @@ foreach {tile driver k} $tiles {
 # ---------------------------------------------------------------- level shifter to driver
 # Each driver pin drops to its net: a flag track, a hold strap of the
 # level shifter, or a supply strap.
-foreach name [array names track] {
+foreach name $flag_order {
     set taps($name) {}
 }
 
@@ -307,7 +316,7 @@ foreach {tile driver k} $tiles {
         set x [expr {$x0 + $local}]
         switch $net {
             VSS {
-                via 1 $x [expr {$y_drv + 0.4}]
+                via 1 $x $row_pin
             }
             VDDH {
                 vwire metal2 $x [expr {$y_ls + 11.3 - 0.15}] $y_pin
@@ -330,8 +339,12 @@ foreach {tile driver k} $tiles {
                 via 2 $x $y
             }
             default {
-                vwire metal2 $x [expr {$track($net) - 0.25}] $y_pin
-                via 2 $x $track($net)
+                via 2 $x $row_pin
+                square metal3 $x $row_pin 0.2
+                via 3 $x $row_pin
+                square metal4 $x $row_pin 0.2
+                vwire metal4 $x $row_pin $track($net) $flag_width
+                via 4 $x $track($net)
                 lappend taps($net) $x
             }
         }
@@ -347,22 +360,28 @@ foreach {tile driver k} $tiles {
     vwire metal2 $to [expr {$row_jog - 0.25}] $y_pin
 }
 
-# The NMOS gate nets are flags themselves. They are taken from the top
-# of their driver's OUT and brought down to the tracks on Metal4.
+# The NMOS gate nets are flags themselves, taken from the top of their
+# driver's OUT. Their Metal5 risers cross no other track only while
+# sn_g is the top track and pd_g taps beyond the other spans.
 foreach {net k} {sn_g 1 pd_g 3} {
     set x [expr {$k * $tile_w + $drv_out}]
     set y [expr {$y_drv + 9.0}]
     via 2 $x $y
     via 3 $x $y
+    via 4 $x $y
     square metal3 $x $y 0.2
-    vwire metal4 $x $y $track($net)
-    via 3 $x $track($net)
+    square metal4 $x $y 0.2
+    vwire metal5 $x $y $track($net) $flag_width
     lappend taps($net) $x
 }
 
-foreach name [array names track] {
+# Tracks end at the pads of their outer taps
+foreach name $flag_order {
     set xs [lsort -real $taps($name)]
-    hwire metal3 $track($name) [lindex $xs 0] [lindex $xs end]
+    set y  $track($name)
+    set half [expr {$flag_width / 2.0}]
+    rect metal5 [expr {[lindex $xs 0] - 0.15}] [expr {$y - $half}] \
+        [expr {[lindex $xs end] + 0.15}] [expr {$y + $half}]
 }
 
 # ---------------------------------------------------------------- command inverter

@@ -154,8 +154,8 @@ nmos MNA  8.97  0.8  0.6 3
 pmos MP3  10.60 0.6
 
 # Output inverter and its driver
-pmos MP5  12.44 2.4
-nmos MN5  12.49 1.2
+pmos MP5  12.44 1.6
+nmos MN5  12.49 0.8
 pmos MP4  14.20 1.0
 nmos MN4  14.25 0.5
 

@@ -150,8 +150,8 @@ pmos MP21 9.44  1.2  0.5 2
 nmos MNA  9.49  0.6  0.6 2
 
 # Output inverter
-pmos MP3  $out_x 1.5 0.5 2
-nmos MN3  11.51 1.5
+pmos MP3  $out_x 1.0 0.5 2
+nmos MN3  11.51 1.0
 
 # On sense inverter, its drains in line with the ON pin
 pmos MPS1 20.05 0.5

@@ -9,7 +9,8 @@ drv_ngate.sch  gate driver of the pull-down and SWN NMOS
 ======================================================================} -420 -560 0 0 0.3 0.3 {}
 T {IN falling turns the NMOS on. FOFF high forces the gate low,
 FON_N low forces it high, so one cell serves SWN (held off)
-and the pull-down (held on). Three stages into 30 to 40 fF.
+and the pull-down (held on). Three stages into 40 to 60 fF with
+the flag wiring; the last one is kept small to save VDDH energy.
 The NMOS turns on, held or not, only while every OTHER flag is low.
 The gate net itself is the device's active flag for the other drivers.} -420 -460 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IN}
@@ -64,12 +65,12 @@ C {lab_pin.sym} 420 100 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 130 0 1 {name=l32 lab=VSS}
 
 T {output, pull-up turns on fast} 640 -140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MP5 l=0.5u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MP5 l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -100 0 0 {name=l33 lab=n3}
 C {lab_pin.sym} 620 -130 0 1 {name=l34 lab=VDDH}
 C {lab_pin.sym} 620 -100 0 1 {name=l35 lab=VDDH}
 C {lab_pin.sym} 620 -70 0 1 {name=l36 lab=OUT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MN5 l=0.6u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MN5 l=0.6u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 100 0 0 {name=l37 lab=n3}
 C {lab_pin.sym} 620 70 0 1 {name=l38 lab=OUT}
 C {lab_pin.sym} 620 100 0 1 {name=l39 lab=VSS}

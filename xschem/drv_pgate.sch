@@ -8,7 +8,8 @@ T {======================================================================
 drv_pgate.sch  gate driver of the pull-up and SWP PMOS
 ======================================================================} -420 -560 0 0 0.3 0.3 {}
 T {IN falling turns the PMOS on. HOLD forces the gate high (off).
-Two stages, fan-out about 4.5 each, into 50 to 90 fF of gate.
+Two stages into 50 to 120 fF of gate; the last one is kept small,
+because its own charge and crowbar are paid from VDDH every cycle.
 The PMOS turns on only while every OTHER flag is low, so it waits
 for the devices it would short to turn off. ON, the PMOS's active
 flag, is a skewed inverter of the gate: one stage, so no slow inner
@@ -43,12 +44,12 @@ C {lab_pin.sym} 220 130 0 1 {name=l16 lab=VSS}
 
 T {output, pull-down turns on
 fast, 2 fingers} 440 -140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MP3 l=0.5u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MP3 l=0.5u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -100 0 0 {name=l17 lab=n1}
 C {lab_pin.sym} 420 -130 0 1 {name=l18 lab=VDDH}
 C {lab_pin.sym} 420 -100 0 1 {name=l19 lab=VDDH}
 C {lab_pin.sym} 420 -70 0 1 {name=l20 lab=OUT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=MN3 l=0.6u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=MN3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=l21 lab=n1}
 C {lab_pin.sym} 420 70 0 1 {name=l22 lab=OUT}
 C {lab_pin.sym} 420 100 0 1 {name=l23 lab=VSS}

@@ -103,42 +103,66 @@ The trimmed steps move with the bank code as below (trim_step bench of the same 
 
 ## 4. Operation
 
-A rising edge of START starts a burst when EN is high. In each 120 ns cycle the output dwells d phases at VMID on the way up, 6 - d at VDDH, d at VMID on the way down and 6 - d at 0. DWELL 1 gives the 4-2-4-2 pattern, whose third harmonic is nominally zero, and DWELL 0 gives a 2-level square wave. Break-before-make is made from both clock edges, so a command is withdrawn on the rising edge and the next one is asserted on the falling edge, 5 ns later. Each device turns on after its trim delay (about 2.5 ns at mid code, tt) and turns off without it, so the dead time at the output stays positive.
+A rising edge of START starts a burst when EN is high. In each 120 ns cycle the output dwells d phases at VMID on the way up, 6 - d at VDDH, d at VMID on the way down and 6 - d at 0. DWELL 1 gives the 4-2-4-2 pattern, whose third harmonic is nominally zero, and DWELL 0 gives a 2-level square wave. Break-before-make is made from both clock edges, so a command is withdrawn on the rising edge and the next one is asserted on the falling edge, 5 ns later. Each device turns on after its trim delay (about 3.1 ns at mid code, tt) and turns off without it, so the dead time at the output stays positive. The SWN delay cell is wired at mid code 8 and the SWP cell at code 10, which takes out the later SWN turn-on that the drawn channel's wiring gives.
 
-The clamp holds the pull-down on and the other three devices off while VDDL is below its release voltage, which lies between 0.83 and 1.04 V over the corners with about 80 mV of hysteresis. Its starved stages release the channel 0.35 to 0.7 us after VDDL has reached its value, so a burst must not be started earlier than 1 us after VDDL is up.
+The channel keeps break-before-make by itself, whatever the timing of its commands. Each gate driver turns its device on only while the active flags of the devices it would short are low: the pull-up and the pull-down wait for the three others, and each switch half waits for the pull-up and the pull-down. A PMOS driver makes its device's flag from the gate through one skewed inverter, and an NMOS gate net is its own flag. A reset asserts the pull-down command at once, with or without a clock, and the interlock turns the pull-down on only once the withdrawn device is off.
 
-VMID must follow VDDH/2 when the supplies go down. If VDDH falls faster than VMID on its 10 nF, the switch PMOS's drain junction is forward biased.
+The clamp holds the pull-down on and the other three devices off while VDDL is below its release voltage, which lies between 0.78 and 1.03 V over the locked and crossed corners with 60 to 97 mV of hysteresis. At ss_cold its release lies at least 50 mV under the 1.08 V minimum of VDDL and its trip at least 34 mV above the lowest VDDL at which the level shifters still switch, on each of ten mismatch samples, with a release sigma of about 1.4 mV. Its starved stages release the channel up to 0.7 us after VDDL has reached its value, so a burst must not be started earlier than 1 us after VDDL is up. A release or a trip at any moment is safe through the interlock.
 
-At VDDH of 3.6 V every HV gate sees up to 3.6 V, 0.3 V above the kit's 3.3 V rating. The specification's range is kept, every device that sees VDDH is drawn at the rated length, and the largest |VGS| seen in the burst bench is in the table above.
+VMID must follow VDDH/2 when the supplies go down, and must never stand more than a diode drop above VDDH. In the recorded power-down run (`make power-down`, extracted channel, tt), VDDH fell to 0 in 1 us while VMID stayed on its 10 nF: VMID stood up to 1.54 V above VDDH, and the VMID pin delivered up to 8.7 mA into the channel through the switch PMOS half and the pull-up.
+
+At VDDH of 3.6 V every HV gate sees up to 3.6 V, 0.3 V above the kit's 3.3 V rating. The specification's range is kept, every device that sees VDDH is drawn at the rated length, and the largest |VGS| seen in the burst bench is in section 3.
 
 ## 5. Verification
 
-`signoff` is the sign-off command that this project needs. It is installed on the machine and is not part of the project. It runs the benches of signoff/anctri.toml at every corner and mismatch sample the locked limits name, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending with their best figure and reason, and CI prints that list.
+`signoff` is the sign-off command that this project needs. It is installed on the machine and is not part of the project. It runs the benches of each configuration in signoff/ at every corner and mismatch sample that the rows name, and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending with their best figure and reason, and CI prints that list.
 
-The two commands are given below.
+The configurations are listed in the table below.
+
+| Configuration | Kind | What it holds |
+|---|---|---|
+| signoff/anctri.toml | models | Every locked row of the specification (signoff/anctri.limits.toml, copied from the lock), on the extracted channel, plus the project's rows on the overlap bench and on the trim banks' signed steps |
+| signoff/anctri_channel.toml | analog | The drawn channel and its leaves: DRC in the kit's deck, LVS, the area and the idle current, and the planted layout fault |
+| signoff/anctri_blocks.toml | models | The clamp's margins over ten fixed-seed mismatch samples at ss_cold, VDDH 3.0 and 3.6 V |
+| signoff/anctri_crossed.toml | models | Block benches at the crossings that the locked corners leave out, with the rows kept from them |
+
+The commands are given below.
 
 | Command | What it runs |
 |---|---|
 | `make burst` | The main job: the 8-cycle 4-2-4-2 burst at tt, printing HD2, HD3, the edge time and the device stress, then the energy bench at tt, and doc/burst_tt.png |
-| `make test` | What CI runs: xschem netlists and the Icarus image of the sequencer from source, a Yosys synthesis of the sequencer that must map to flip-flops with no latch, the measurement tests (pytest), then `signoff run` on the whole configuration, and signoff/pending |
+| `make layout` | Every leaf cell and the channel from the Magic scripts in layout/, into build/layout/ |
+| `make test` | What CI runs: xschem netlists, the layout, the Icarus image of the sequencer, a Yosys synthesis of the sequencer that must map to flip-flops with no latch, the measurement tests (pytest), then `signoff run` on every configuration, and signoff/pending |
 
-The benches are listed in the table below. All of them start with VDDH and VMID up and VDDL at 0, ramp VDDL, and only then pulse, so every channel run also shows that the clamp releases.
+The benches are listed in the table below. The channel benches start with every supply at 0, ramp VDDH and VMID and then VDDL, and only then pulse, so every channel run also shows that the clamp releases.
 
 | Bench | File | What it runs |
 |---|---|---|
-| burst | benches/burst.sp | 8-cycle 4-2-4-2 burst at mid codes, with the sequencer in co-simulation and its kit buffers at transistor level |
+| burst | benches/burst.sp | 8-cycle 4-2-4-2 burst at mid codes, with the sequencer in co-simulation and its kit buffers |
 | trim | scripts/trim_bench.py | Trim search on the whole channel from mid codes, at most 8 channel runs over the four neighbours, preferring the code sum nearest 16 |
 | held | scripts/trim_bench.py --held | Codes chosen at 27 C, then HD2 at the corner's temperature |
-| energy | benches/energy.sp | Continuous 3-level then 2-level pulsing, with the PU and PD paths (X) and the SWN and SWP paths (Y) on their own VDDH sources |
+| energy | benches/energy.sp | Continuous 3-level then 2-level pulsing |
 | trim_step | benches/trim_step.sp | Sixteen 2-cycle bursts, one per code of both banks |
-| por | benches/por.sp | Four 100 us VDDL ramps: VDDD following with RST_N low and VDDD at 0, each at codes 0 and 15 |
-| seq | scripts/seq_bench.sh | Self-checking Icarus bench of the sequencer with its reset test |
+| por | benches/por.sp | Four 100 us VDDL ramps: VDDD following with RST_N low and VDDD at 0, each at codes 0 and 15; the clock starts only once VDDD is up |
+| overlap | benches/overlap.sp | Command pins driven directly: zero and negative dead time between every pair of devices on different rails, three releases and two trips of the clamp with a command active; prints the longest time that two such devices conduct together |
+| idle | benches/idle.sp | The released channel with every command pin at 0, its supply current |
+| seq | scripts/seq_bench.sh | Self-checking Icarus bench of the sequencer with its reset tests, one with the clock stopped |
 
-HD2 and HD3 are single-bin DFTs over the four middle cycles of the 8-cycle burst (anctri/measure.py), with tests of known answer in tests/. The block benches in benches/blocks/ run one leaf cell at one corner with `scripts/block_run.sh DECK CORNER [VDDH]`.
+A device conducts in the overlap bench when its gate drive exceeds the constant-current threshold (100 nA x W/L) of a replica of its own kind in the bench. HD2 and HD3 are single-bin DFTs over the four middle cycles of the 8-cycle burst (anctri/measure.py), which also prints the area-equivalent switch skew beside Dsw and counts pulses after the burst apart, with tests of known answer in tests/. The block benches in benches/blocks/ run one leaf cell, loaded by its next stage, at one corner with `scripts/block_run.sh DECK CORNER [VDDH]`, or under sign-off in the block and crossed configurations.
 
-Longer runs are make targets whose results are committed: `make trim-step` draws doc/trim_step_tt.png, and `make trim-drift` records in doc/records/ a trim search at tt started two codes away from the pair chosen from mid codes.
+Longer runs are make targets whose results are committed in doc/records/, failures too.
 
-The faults found in the plan, and the test or run that covers each, are in doc/design_review.rst. Each design failure met is noted in doc/failures.rst.
+| Command | Record |
+|---|---|
+| `make crossed` | crossed.txt: every leaf's block bench at the ten crossed corners |
+| `make skewed` | skewed.txt: the trim search on the extracted channel at sf and fs, cold with VDDH 3.6 V and hot with 3.0 V |
+| `make mismatch` | mismatch.txt: the 8-cycle burst at mid codes on 20 fixed-seed mismatch samples at tt, extracted |
+| `make power-down` | power_down.txt: VDDH falling in 1 us with VMID on its 10 nF, extracted |
+| `make trim-drift` | trim_drift_tt.txt: a trim search at tt started two codes away from the chosen pair |
+| `make trim-step` | doc/trim_step_tt.png |
+| `make layout-png` | doc/layout.png |
+
+The faults found in the plan and in the first cut, and the test or run that covers each, are in doc/design_review.rst. Each design failure met is noted in doc/failures.rst.
 
 ## 6. Tools
 
@@ -146,13 +170,15 @@ The project uses the tools below, as installed on the machine. .ci/run checks th
 
 | Tool | Use |
 |---|---|
-| signoff | Sign-off of every row of the specification |
+| signoff | Sign-off of every row, with the kit's DRC deck, Magic's extraction and Netgen's LVS |
 | ngspice 45 | Every bench, with d_cosim and Icarus for the sequencer |
 | xschem | Netlists of the leaf cells |
+| Magic | The layout, from the scripts in layout/ and the kit's device generators |
 | Icarus Verilog | Sequencer bench and co-simulation image |
-| Python 3 with numpy | Measurement, trim search, plots |
+| Yosys | Synthesis check of the sequencer |
+| Python 3 with numpy | Measurement, trim search, plots; the klayout module of $PYTHON_EXE for doc/layout.png |
 | IHP SG13G2 kit | Devices, models and standard cells, under $PDK_ROOT |
 
 ## 7. Not built yet
 
-The layout of the channel in Magic Tcl with its extraction and extracted benches, the real-number model and its agreement row, production trim as a make target, the sequencer's OpenROAD flow, the recorded runs at the skewed corners and at power-down, and the four planted faults are not built yet. Each stands in signoff/pending.
+The real-number model and its agreement row, production trim as a make target, the sequencer's OpenROAD flow, and the planted circuit and logic faults are not built yet. Each stands in signoff/pending, with the plan's budgets that are missed.
