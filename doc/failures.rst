@@ -207,3 +207,14 @@ Each note gives what failed, its cause and its fix, in the order met.
     driver. A one-stage sense for the PMOS gates (an NMOS gate is its own
     flag) gave 0.645, and the flags driving the stack directly, with no
     inner node that toggles, 0.621 at tt on the schematic.
+
+6.3 Energy ratio of the drawn channel
+    The extracted channel read an energy ratio of 0.660 at tt, over the
+    0.65 row, where the schematic without estimated wire loads read 0.612.
+    The drawing added 2.4 pJ a cycle in 3-level mode and 1.4 pJ in 2-level
+    mode, mostly as wiring on nets that VDDH charges every cycle: 17 to
+    21 fF on each interlock flag, which crossed the channel on Metal3 at
+    0.9 um pitch, and 5 to 7 fF on each level-shifter output and driver
+    node. The flag tracks now run on Metal5 at 2.5 um pitch (68 fF on the
+    four flags instead of 93 fF), and the drivers' last stages are a third
+    smaller, which saved 0.3 pJ a cycle on the schematic.
