@@ -36,6 +36,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout of $* was not written, see $(BUILD)/layout/$*.log"; exit 1; }
 
 $(BUILD)/layout/anctri_channel.gds: $(CELLS:%=$(BUILD)/layout/%.gds)
+$(BUILD)/layout/drv_pgate.gds $(BUILD)/layout/drv_ngate.gds: layout/driver_cell.tcl
 
 # The datasheet's picture of the channel, made with the kit's colours
 PYTHON_EXE ?= python3

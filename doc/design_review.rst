@@ -253,16 +253,17 @@ that made them.
        Dsw -0.27 ns at tt and -0.43 ns at ss_hot; the SWP delay cell now
        runs at code 10, two steps after the SWN cell.
      - Extracted bursts at the locked corners; ``make skewed``.
-     - Fixed at the locked corners: Dsw -0.11 to +0.00 ns and area skew
-       -0.22 to +0.09 ns at mid codes (extracted). The skewed corners are
-       in doc/records/skewed.txt.
+     - Fixed at the locked corners: Dsw -0.10 to +0.03 ns and area skew
+       -0.21 to +0.12 ns at mid codes (extracted bursts of this version,
+       VDDH 3.0 V at ss and 3.6 V at ff). The skewed corners are in
+       doc/records/skewed.txt.
 
 4. Budgets of the plan
 ======================
 
 The plan's budgets are targets, not rows of the specification. The ones
-missed are kept in signoff/pending under the project's own keys, with the
-figure and the bench that made it, and are listed below.
+missed or not measured are kept in signoff/pending under the project's own
+keys, with the figure and the bench that made it, and are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -272,22 +273,30 @@ figure and the bench that made it, and are listed below.
      - Target
      - Figure
      - Bench
+   * - Energy ratio, extracted channel, tt
+     - at most 0.63
+     - 0.646
+     - ``energy``
    * - X, PU and PD paths with level shifters, tt
      - at most 1.5 pJ per cycle
-     - 2.17 pJ
+     - not measured: the drawn channel feeds every path from one VDDH
      - ``energy``
    * - Level shifter, per transition, tt
      - at most 0.15 pJ
-     - 0.17 pJ
+     - 0.165 pJ
      - ``benches/blocks/ls_dyn_release.sp``
+   * - Wiring on a delay cell's timing node
+     - under 10% of the base load
+     - about 9 fF against 0.9 fF
+     - extraction of the drawn trim_delay
    * - One 8-cycle channel run, one core
-     - at most 60 s
-     - 97 to 173 s
-     - ``burst`` (``cpu_s``), ``trim`` (``run_cpu_max_s``)
+     - at most 60 s, extracted
+     - 150 to 182 s
+     - ``burst`` (``cpu_s``)
    * - Whole CI run
      - at most 150 CPU-minutes
-     - 147 to 175 CPU-minutes in three runs
+     - see signoff/pending
      - .ci/run (``times``)
 
-The run time was read in CI, with up to nine runs sharing the eight
-cores. A lone run of this version was not timed.
+The run time of a channel run was read with several runs sharing the
+eight cores. A lone run of this version was not timed.

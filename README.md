@@ -2,7 +2,7 @@
 
 ANCTRI is a transmit-channel hard macro for a wearable 3D ultrasound patch. Each channel is a 3-level CMUT pulser in IHP SG13G2 that sits under one 250 um element of a 2D array. It steps the element through 0, VMID, VDDH, VMID and 0 in twelve 10 ns phases per 8.33 MHz cycle, and the charge it takes from the mid rail on the way up is returned on the way down, so in 3-level mode VDDH supplies about half of the 2-level energy. A 4-bit trim bank beside the pull-up and another beside the pull-down move the rise and fall edges against the switch edges, and the channel's main figure is the second harmonic (HD2) of the transmitted burst after production trim.
 
-This version is the first cut of the whole channel on schematics. Every leaf cell is drawn in xschem on the kit's sg13_hv and sg13_lv devices, the channel is SPICE above them, and a SystemVerilog sequencer runs it through co-simulation in every channel bench. The layout, the real-number model and production trim are not built yet (section 7).
+Every leaf cell is an xschem schematic on the kit's sg13_hv and sg13_lv devices, the channel is SPICE above them, and a SystemVerilog sequencer runs it through co-simulation in the channel benches. The whole channel is drawn in Magic from short Tcl scripts, and every channel bench simulates its extracted netlist. The real-number model, production trim and the sequencer's flow are not built yet (section 7).
 
 ## 1. Block diagram
 
@@ -42,6 +42,10 @@ The leaf cells are listed in the table below.
 | `drv_ngate` | VDDH | Three-stage driver of the SWN and pull-down gates, forced off (SWN) or on (pull-down) by the hold pair |
 | `out_stage` | VDDH | sg13_hv PMOS pull-up, NMOS pull-down, and the switch to VMID as an NMOS half (0 to VMID) and a PMOS half (VDDH to VMID) with separate gates |
 | `por_clamp` | VDDH | Senses VDDL with hysteresis through starved stages and holds the output low until VDDL is valid |
+
+The drawn channel is shown below (`make layout-png`, from the layout that `make layout` builds). It is 119.5 um x 95.0 um, 11,352 um2, or 18% of the 250 um x 250 um element, and sits within the plan's 120 um x 120 um. The four command paths are tiles of 24 um side by side, PU, SWN, SWP and PD from the left, each a delay cell (bottom), a level shifter and a gate driver. The output stage lies across their top with OUT and VMID on wide Metal3 between its PMOS and NMOS rows, and the clamp stands at the right. Each trim bank is an array of identical 1.5 um cap_cmim units in which each bit's units are spread about the centre, within a ring of dummy units, and the four delay cells are one drawn cell in one orientation. The switch halves are placed as mirror images about the centre line of the output stage. Their drivers are not mirror images: the SWN driver drives an NMOS and the SWP driver a PMOS, so they are two different cells.
+
+![drawn channel](doc/layout.png)
 
 ## 2. Pins
 
