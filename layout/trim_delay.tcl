@@ -217,7 +217,7 @@ foreach {bit x0 x1} {3 4.35 19.65  2 5.95 16.35  1 7.15 10.95  0 6.45 8.35} {
     rect m3 [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
     set x [expr {$bit_col($bit) + 0.15}]
     cut via2 $x $y
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$pdrain_via_y + 0.15}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$ndrain_via_y + 0.15}]
 }
 
 # ======================================================================
@@ -235,10 +235,6 @@ nmos M2  $col_m2  1.0
 nmos M7  $col_m7  2.0
 nmos M9  $col_m9  1.0
 
-pmos MT3 $col_ms3 2.4
-pmos MT2 $col_ms2 1.2
-pmos MT1 $col_ms1 0.6
-pmos MT0 $col_ms0 0.3
 pmos M5  $col_m4  2.0
 pmos M1  $col_m2  4.0
 pmos M8  $col_m7  4.0
@@ -268,7 +264,8 @@ foreach x [list $col_m4 $col_m2 $col_m7 $col_m9] {
 }
 
 # ---------------------------------------------------------------- gates
-# Each N/P pair shares its gate through the gap between the rows, and
+# Each N/P pair shares its gate through the gap between the rows (a bank
+# switch has its strip to the same height alone), and
 # the gate is reached by Via1 on the right-hand side of the column.
 proc gate_pair {x nw} {
     global gate_via_y nact_y
@@ -281,10 +278,6 @@ foreach {x w} [list $col_ms3 2.4 $col_ms2 1.2 $col_ms1 0.6 $col_ms0 0.3 \
                    $col_m4 1.0 $col_m2 1.0 $col_m7 2.0 $col_m9 1.0] {
     gate_pair $x $w
 }
-
-# MS3 reaches so close to the P row that its gate poly is joined to the
-# poly of MT3 rather than left 0.05 um apart
-rect poly [expr {$col_ms3 + 0.255}] 22.8 [expr {$col_ms3 + 0.555}] 22.92
 
 # Trim bits and IN come up from the bottom edge
 foreach x [list $col_ms3 $col_ms2 $col_ms1 $col_ms0 $col_m2] {
@@ -301,8 +294,14 @@ proc drain_link {x} {
     rect m2 [expr {$x + 0.05}] [expr {$ndrain_via_y - 0.15}] [expr {$x + 0.25}] [expr {$pdrain_via_y + 0.15}]
 }
 
-foreach x [list $col_ms3 $col_ms2 $col_ms1 $col_ms0 $col_m4 $col_m7 $col_m9] {
+foreach x [list $col_m4 $col_m7 $col_m9] {
     drain_link $x
+}
+
+# Bank switch drains
+foreach x [list $col_ms3 $col_ms2 $col_ms1 $col_ms0] {
+    rect m1 [expr {$x - 0.04}] [expr {$ndrain_via_y - 0.15}] [expr {$x + 0.28}] [expr {$ndrain_via_y + 0.15}]
+    cut via1 [expr {$x + 0.15}] $ndrain_via_y
 }
 
 # OUTB and OUT run on to the top edge
@@ -324,16 +323,10 @@ rect m2 [expr {$col_m6 + 0.05}] [expr {$ndrain_via_y - 0.15}] [expr {$col_m6 + 0
 # M4 and M5 gates
 rect m2 [expr {$col_m4 + 0.56}] [expr {$gate_via_y - 0.145}] [expr {$col_m4 + 0.76}] [expr {$tbus_y + 0.15}]
 
-# MT sources
-foreach x [list $col_ms3 $col_ms2 $col_ms1 $col_ms0] {
-    rect m1 [expr {$x + 0.53}] 23.32 [expr {$x + 0.79}] [expr {$tbus_y + 0.25}]
-    stack [expr {$x + 0.66}] $tbus_y 1 3
-}
-
 # M1 drain
 stack [expr {$col_m2 + 0.15}] $tbus_y 1 3
 
-rect m3 [expr {$col_ms3 + 0.51}] [expr {$tbus_y - 0.15}] [expr {$col_m2 + 0.30}] [expr {$tbus_y + 0.15}]
+rect m3 $col_m6 [expr {$tbus_y - 0.15}] [expr {$col_m2 + 0.30}] [expr {$tbus_y + 0.15}]
 foreach x [list [expr {$col_m6 + 0.15}] [expr {$col_m4 + 0.66}] $trunk_x] {
     cut via2 $x $tbus_y
 }

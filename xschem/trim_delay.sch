@@ -28,7 +28,7 @@ C {lab_pin.sym} -20 -120 0 0 {name=l14 lab=VDDL}
 C {lab_pin.sym} 20 -150 0 1 {name=l15 lab=T}
 C {lab_pin.sym} 20 -90 0 1 {name=l16 lab=P}
 C {lab_pin.sym} 20 -120 0 1 {name=l17 lab=VSS}
-T {starving device, long L sets the discharge current and so a 0.13 ns step per unit with the bottom-plate ties} 70 -165 0 0 0.2 0.2 {}
+T {starving device, long L sets the discharge current and so the step per unit} 70 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 20 0 0 {name=l18 lab=IN}
 C {lab_pin.sym} 20 -10 0 1 {name=l19 lab=P}
@@ -172,28 +172,3 @@ C {lab_pin.sym} 980 790 0 1 {name=l97 lab=OUT}
 C {lab_pin.sym} 980 730 0 1 {name=l98 lab=VDDL}
 C {lab_pin.sym} 980 760 0 1 {name=l99 lab=VDDL}
 T {twice the NMOS width} 1030 715 0 0 0.2 0.2 {}
-T {off-unit bottom-plate ties} 1536 1040 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1140 0 0 {name=MT0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1140 0 0 {name=l200 lab=B0}
-C {lab_pin.sym} 1620 1110 0 1 {name=l201 lab=T}
-C {lab_pin.sym} 1620 1170 0 1 {name=l202 lab=G0}
-C {lab_pin.sym} 1620 1140 0 1 {name=l203 lab=VDDL}
-T {shorts the off unit to T, so its bottom plate never floats below VSS} 1670 1095 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1140 0 0 {name=MT1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 1140 0 0 {name=l204 lab=B1}
-C {lab_pin.sym} 2420 1110 0 1 {name=l205 lab=T}
-C {lab_pin.sym} 2420 1170 0 1 {name=l206 lab=G1}
-C {lab_pin.sym} 2420 1140 0 1 {name=l207 lab=VDDL}
-T {same tie, width in step with its units} 2470 1095 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1140 0 0 {name=MT2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3180 1140 0 0 {name=l208 lab=B2}
-C {lab_pin.sym} 3220 1110 0 1 {name=l209 lab=T}
-C {lab_pin.sym} 3220 1170 0 1 {name=l210 lab=G2}
-C {lab_pin.sym} 3220 1140 0 1 {name=l211 lab=VDDL}
-T {same tie, width in step with its units} 3270 1095 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1140 0 0 {name=MT3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 1140 0 0 {name=l212 lab=B3}
-C {lab_pin.sym} 4020 1110 0 1 {name=l213 lab=T}
-C {lab_pin.sym} 4020 1170 0 1 {name=l214 lab=G3}
-C {lab_pin.sym} 4020 1140 0 1 {name=l215 lab=VDDL}
-T {same tie, width in step with its units} 4070 1095 0 0 0.2 0.2 {}
