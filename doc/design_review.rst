@@ -205,12 +205,17 @@ that made them.
      - Floating bottom plates of off units loaded the first edges after an
        idle gap.
      - minor
-     - A PMOS per bit shorts each off unit to the timing node, sized with
-       its units.
+     - A PMOS per bit shorted each off unit to the timing node. It worked
+       on the schematic (first edge within 1 ps), but on the drawn bank it
+       put each clear bit's plate wiring on the timing node and broke the
+       trim steps, so it was taken out again. A switch on the top-plate
+       side, with the bottom plates on VSS, remains to be built.
      - benches/blocks/trim_delay_idle.sp at ss_hot and ff_hot, recorded in
        doc/records/trim_delay_idle.txt.
-     - Fixed. The first edge was 0.42 ns (ss_hot) and 0.37 ns (ff_hot)
-       late, and is now within 1 ps of the middle ones (schematic).
+     - Open, listed in signoff/pending (``review_r15``). The first
+       turn-on edge after 10 us of idle is about 0.48 ns late at ss_hot
+       (schematic); the middle cycles, which the DFT reads, are not
+       affected.
    * - R16
      - Seven good cycles and a stray pulse read as eight.
      - minor

@@ -40,19 +40,32 @@ Each note gives what failed, its cause and its fix, in the order met.
     the timing node, so they loaded it like switched-on units for one edge.
     After 10 us of idle at mid code the first turn-on came 0.42 ns late at
     ss_hot and 0.37 ns late at ff_hot (benches/blocks/trim_delay_idle.sp).
-    Each bit now has a PMOS from its bottom plates to the timing node, on
-    while the bit is clear, so an off unit is shorted and never floats out
-    of range. The first edge is now within 1 ps of the middle ones.
+    Each bit was given a PMOS from its bottom plates to the timing node, on
+    while the bit is clear, so that an off unit was shorted and never
+    floated out of range, and the first edge came within 1 ps of the
+    middle ones on the schematic. 2.4 took the ties out again.
 
 2.3 Uneven steps with the bottom-plate ties
     Minimum-size ties made the steps uneven (0.110 to 0.171 ns at tt),
     because one small PMOS lagged its eight off units of bit 3 near the
-    switching point while it kept up with the one unit of bit 0. The ties
-    are now sized with their units (0.3 to 2.4 um), which gave steps of
-    0.110 to 0.116 ns, and the starving device was lengthened from 2.6 to
-    3 um to bring the step back to 0.124 to 0.131 ns with a range of at
-    least 0.88 ns at tt. The mid-code delay grew from 2.45 to 3.08 ns at tt
-    and to 5.39 ns at ss_hot.
+    switching point while it kept up with the one unit of bit 0. Ties sized
+    with their units (0.3 to 2.4 um) gave steps of 0.110 to 0.116 ns, and
+    the starving device was lengthened from 2.6 to 3 um to bring the step
+    back to 0.124 to 0.131 ns at tt. The longer device stayed when the ties
+    went (2.4); without them the schematic's steps are 0.145 to 0.156 ns at
+    tt, with a range of at least 1.02 ns.
+
+2.4 Bottom-plate ties on the drawn bank
+    On the extracted channel the ties of 2.2 put each clear bit's bottom
+    plate, with its buses, on the timing node: 5 to 21 fF to VSS and up to
+    5.8 fF between the bit-2 and bit-3 buses. A bit then added its units
+    and took away its own wiring, and the steps ran from -0.04 to 0.37 ns
+    with a range of 0.23 ns at tt (CI run of the drawn channel), against
+    the 0.3 ns and 0.6 ns rows. The same extraction with the ties taken
+    out gave steps of 0.068 to 0.27 ns and a range of 0.705 ns, so the
+    ties are gone again and the first edge after a long idle comes late as
+    in 2.2 (doc/records/trim_delay_idle.txt). A switch on the top-plate
+    side, which leaves the bottom plates on VSS, is the fix that remains.
 
 3. Output stage
 ===============

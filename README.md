@@ -107,7 +107,7 @@ The trimmed steps move with the bank code as below (trim_step bench of the same 
 
 ## 4. Operation
 
-A rising edge of START starts a burst when EN is high. In each 120 ns cycle the output dwells d phases at VMID on the way up, 6 - d at VDDH, d at VMID on the way down and 6 - d at 0. DWELL 1 gives the 4-2-4-2 pattern, whose third harmonic is nominally zero, and DWELL 0 gives a 2-level square wave. Break-before-make is made from both clock edges, so a command is withdrawn on the rising edge and the next one is asserted on the falling edge, 5 ns later. Each device turns on after its trim delay (about 3.1 ns at mid code, tt) and turns off without it, so the dead time at the output stays positive. The SWN delay cell is wired at mid code 8 and the SWP cell at code 10, which takes out the later SWN turn-on that the drawn channel's wiring gives.
+A rising edge of START starts a burst when EN is high. In each 120 ns cycle the output dwells d phases at VMID on the way up, 6 - d at VDDH, d at VMID on the way down and 6 - d at 0. DWELL 1 gives the 4-2-4-2 pattern, whose third harmonic is nominally zero, and DWELL 0 gives a 2-level square wave. Break-before-make is made from both clock edges, so a command is withdrawn on the rising edge and the next one is asserted on the falling edge, 5 ns later. Each device turns on after its trim delay (about 2.8 ns at mid code, tt) and turns off without it, so the dead time at the output stays positive. The SWN delay cell is wired at mid code 8 and the SWP cell at code 10, which takes out the later SWN turn-on that the drawn channel's wiring gives.
 
 The channel keeps break-before-make by itself, whatever the timing of its commands. Each gate driver turns its device on only while the active flags of the devices it would short are low: the pull-up and the pull-down wait for the three others, and each switch half waits for the pull-up and the pull-down. A PMOS driver makes its device's flag from the gate through one skewed inverter, and an NMOS gate net is its own flag. A reset asserts the pull-down command at once, with or without a clock, and the interlock turns the pull-down on only once the withdrawn device is off.
 
