@@ -67,41 +67,56 @@ The sequencer adds CLK (100 MHz, both edges used), RST_N, START, EN, BURST[3:0],
 
 ## 3. Results
 
-Every figure in this section comes from the schematic, at the corner given, from the bench named in the last column, in one run of `signoff run signoff/anctri.toml` by .ci/run on a clean clone of this version. Three such runs gave the same figures and took 25 to 29 minutes on 8 cores (147 to 175 CPU-minutes). The corners are tt (27 C, VDDL 1.2 V, VDDH 3.3 V), ss_cold (-20 C, 1.08 V, 3.0 V), ss_hot (85 C, 1.08 V, 3.0 V) and ff_hot (85 C, 1.32 V, 3.6 V).
+Every figure in this section comes from the extracted channel (capacitance only), at the corner given, from the bench named in the last column, in one run of `.ci/run` on a clean clone of this version. That run was cut short before the held searches at ss_hot and ff_hot had finished, so those two figures are missing, and the configurations anctri_channel, anctri_blocks and anctri_crossed were then run on the same clone with `signoff run`. Every row that both runs read was met. The corners are tt (27 C, VDDL 1.2 V, VDDH 3.3 V), ss_cold (-20 C, 1.08 V, 3.0 V), ss_hot (85 C, 1.08 V, 3.0 V) and ff_hot (85 C, 1.32 V, 3.6 V). Rows marked "schematic" come from the leaf schematics.
 
-The results of one sign-off run are listed in the table below.
+The results of the run against the specification's rows are listed in the table below.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
-| HD2 before trim, mid codes (dBc) | -53.2 | -49.3 | -52.4 | -45.7 | | trim |
-| HD2 after trim (dBc) | -86.8 | -49.3 | -54.7 | -52.6 | at most -40 (stretch -46) | trim |
-| HD2 after trim, 3 fixed-seed mismatch samples at tt (dBc) | -69.0, -60.0, -61.2 | | | | at most -40 | trim |
-| Chosen codes TRIM_UP, TRIM_DN | 9, 8 | 8, 8 | 9, 8 | 9, 7 | | trim |
-| HD3 at the chosen codes (dBc) | -48.1 | -49.5 | -43.4 | -50.1 | at most -30 | trim |
-| Worst 10-90% time (ns) | 2.49 | 2.97 | 3.86 | 2.45 | at most 8 | trim |
-| Dsw and Dpn at the chosen codes (ns) | -0.079, -0.021 | -0.052, -0.002 | -0.140, -0.122 | -0.121, -0.030 | | trim |
-| HD2 with codes chosen at 27 C (dBc) | | -49.3 | -52.4 | -52.6 | at most -40 (stretch) | held |
-| Channel runs in the search | 8 | 5 | 8 | 8 | at most 8 | trim |
+| HD2 before trim, mid codes (dBc) | -46.2 | -44.8 | -43.2 | -43.2 | | trim |
+| HD2 after trim (dBc) | -57.8 | -46.2 | -59.9 | -48.5 | at most -40 (stretch -46) | trim |
+| HD2 after trim, 3 fixed-seed mismatch samples at tt (dBc) | -54.4, -54.5, -59.2 | | | | at most -40 | trim |
+| Chosen codes TRIM_UP, TRIM_DN | 10, 8 | 8, 7 | 10, 8 | 10, 8 | | trim |
+| HD3 at the chosen codes (dBc) | -55.6 | -40.9 | -43.8 | -51.4 | at most -30 | trim |
+| Worst 10-90% time (ns) | 2.52 | 3.06 | 3.83 | 2.46 | at most 8 | trim |
+| Dsw, area-equivalent switch skew and Dpn at the chosen codes (ns) | -0.009, -0.035, 0.116 | 0.082, 0.176, 0.190 | 0.051, -0.009, 0.052 | -0.047, -0.164, 0.165 | | trim |
+| HD2 with codes chosen at 27 C (dBc) | | -45.8 | not read | not read | at most -40 (stretch) | held |
+| Channel runs in the search | 8 | 8 | 8 | 8 | at most 8 | trim |
 | Good cycles of 8 at VDDH 3.0 and 3.6 V (and 3.3 V at tt) | 8/8/8 | 8/8 | 8/8 | 8/8 | exactly 8 | burst |
-| Clamp release from the start of the run (ns), VDDH 3.0 and 3.6 V; VDDL is up at 220 ns | 580/579 | 699/869 | 834/918 | 564/541 | before START at 1150 ns | burst |
-| Largest VGS of the switching HV devices (V), VDDH 3.6 V | 3.74 | 3.73 | 3.73 | 3.75 | | burst |
-| Net energy per cycle, 3-level over 2-level | 0.610 | | | | at most 0.65 | energy |
-| 3-level and 2-level energy per cycle (pJ) | 18.49, 30.32 | | | | | energy |
-| X and Y, VDDH energy of the PU and PD paths and of the SWN and SWP paths (pJ per cycle) | 2.17, 2.16 | | | | budget 1.5, 2.5 | energy |
-| Analog power, continuous 3-level (uW) | 160 | | | | at most 350 | energy |
-| Largest step, TRIM_UP and TRIM_DN (ns) | 0.159, 0.143 | | | | at most 0.3 | trim_step |
-| Range about mid code, TRIM_UP and TRIM_DN (ns) | 0.924, 0.913 | | | | at least 0.6 | trim_step |
-| Highest OUT while VDDL ramps (V) | 3.7e-9 | 3.6e-11 | 1.5e-8 | 2.9e-7 | at most 0.1 | por |
-| Largest 1 us supply current while VDDL ramps (uA) | 2.48 | 2.15 | 1.60 | 2.97 | at most 10 | por |
+| Clamp release from the start of the run (ns), VDDH 3.0 and 3.6 V; VDDL is up at 220 ns | 570/554 | 685/840 | 760/774 | 567/532 | before START at 1150 ns | burst |
+| Largest VGS of the switching HV devices (V), VDDH 3.6 V | 3.81 | 3.80 | 3.80 | 3.81 | | burst |
+| Net energy per cycle, 3-level over 2-level | 0.646 | | | | at most 0.65 | energy |
+| 3-level and 2-level energy per cycle (pJ) | 20.21, 31.28 | | | | | energy |
+| Analog power, continuous 3-level (uW) | 176 | | | | at most 350 | energy |
+| Largest step, TRIM_UP and TRIM_DN (ns) | 0.223, 0.211 | | | | at most 0.3 | trim_step |
+| Smallest signed step, TRIM_UP and TRIM_DN (ns) | 0.061, 0.074 | | | | at least 0.01 (own row) | trim_step |
+| Range about mid code, TRIM_UP and TRIM_DN (ns) | 0.704, 0.715 | | | | at least 0.6 | trim_step |
+| Highest OUT while VDDL ramps (V) | 5.6e-9 | 3.5e-9 | 2.0e-8 | 1.4e-7 | at most 0.1 | por |
+| Largest 1 us supply current while VDDL ramps (uA) | 2.59 | 1.95 | 1.62 | 2.84 | at most 10 | por |
+| Longest time two devices on different rails conduct together (ns) | 0 | 0 | 0 | 0 | 0 (own row) | overlap |
 | Sequencer bench failures, unknown outputs | 0, 0 | | | | 0, 0 | seq |
+| Channel area (um2), against the 62,500 um2 element | 11,352 | | | | at most 62,500 | layout |
 
-An HD2 figure below about -60 dBc marks a null that the search found. Runs of one burst with different integration settings read HD2 about 0.5 dB apart near -50 dBc, so such a figure means only that HD2 is below -60 dBc. The budgets of the plan that are missed are in doc/design_review.rst (section 3).
+The search stops at its limit of 8 runs at tt, ss_hot and ff_hot, before it has proved its centre best, because mid codes lie 2 to 4 steps from the best pair on the drawn channel. The start from the model's predicted pair is not built yet. An HD2 figure below about -55 dBc marks a null that the search found. HD2 is read to about 0.5 dB near -50 dBc.
 
-The burst at tt is shown below (burst bench of the same sign-off run, schematic). `make burst` draws it again.
+The project's own configurations gave the figures below in the same run.
+
+| Figure | Result | Limit | Configuration, bench |
+|---|---|---|---|
+| DRC errors in the kit's deck, LVS | 0, match (channel and six leaves) | 0, match | anctri_channel |
+| Planted layout fault (SWP delay cell tied at code 8) | caught by LVS | caught | anctri_channel |
+| Idle current of the released channel, tt / ss_cold / ff_hot (uA) | 0.51 / 0.44 / 0.67 | at most 10 | anctri_channel, idle |
+| Clamp release sigma, ss_cold, VDDH 3.0 / 3.6 V (mV, schematic) | 1.35 / 1.38 | at most 3 | anctri_blocks, clamp |
+| Clamp release and trip margins, worst of 10 samples (mV, schematic) | 50.4, 34.4 | at least 18 | anctri_blocks, clamp |
+| Clamp release delay at VDDL 1.08 V, worst sample (us, schematic) | 0.50 | at most 0.8 | anctri_blocks, clamp |
+| Level-shifter delay at VDDL 0.94 V, sf_hot / fs_hot (ns, schematic) | 0.70 / 0.47 | at most 2 | anctri_crossed, shifter |
+| Smallest signed trim step, VDDD 0.24 V under / over VDDL (ns, schematic) | 0.131 / 0.165 | at least 0.01 | anctri_crossed, delay |
+
+The burst at tt is shown below (burst bench of the same run, extracted channel, drawn by scripts/plot_burst.py). `make burst` draws it again.
 
 ![8-cycle burst at tt](doc/burst_tt.png)
 
-The trimmed steps move with the bank code as below (trim_step bench of the same sign-off run, schematic, tt). `make trim-step` draws it again.
+The trimmed steps move with the bank code as below (trim_step bench of the same run, extracted channel, tt). `make trim-step` draws it again.
 
 ![trim step at tt](doc/trim_step_tt.png)
 
