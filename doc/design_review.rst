@@ -46,8 +46,10 @@ unless a row says otherwise, and each names the bench that made it.
      - Recorded make target at sf and fs running the trim search and the
        level shifters.
      - ``make skewed`` on the extracted channel (benches/records/records.toml),
-       recorded in doc/records/skewed.txt.
-     - See R20 and the record.
+       to be recorded in doc/records/skewed.txt; the level shifters at sf
+       and fs are rows of signoff/anctri_crossed.toml.
+     - Built, not yet run on this version, listed in signoff/pending
+       (``record_skewed``).
    * - R4
      - About 290 CPU-minutes of CI.
      - serious
@@ -262,10 +264,10 @@ that made them.
        Dsw -0.27 ns at tt and -0.43 ns at ss_hot; the SWP delay cell now
        runs at code 10, two steps after the SWN cell.
      - Extracted bursts at the locked corners; ``make skewed``.
-     - Fixed at the locked corners: Dsw -0.10 to +0.03 ns and area skew
-       -0.21 to +0.12 ns at mid codes (extracted bursts of this version,
-       VDDH 3.0 V at ss and 3.6 V at ff). The skewed corners are in
-       doc/records/skewed.txt.
+     - Fixed at the locked corners: Dsw -0.08 to +0.14 ns and area skew
+       -0.20 to +0.17 ns at mid codes over every corner and VDDH setting of
+       the burst bench (extracted). The skewed corners are not recorded yet
+       (``record_skewed``).
 
 4. Budgets of the plan
 ======================

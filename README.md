@@ -174,8 +174,8 @@ Longer runs are make targets whose results are committed in doc/records/, failur
 | Command | Record |
 |---|---|
 | `make crossed` | crossed.txt: every leaf's block bench at the ten crossed corners |
-| `make skewed` | skewed.txt: the trim search on the extracted channel at sf and fs, cold with VDDH 3.6 V and hot with 3.0 V |
-| `make mismatch` | mismatch.txt: the 8-cycle burst at mid codes on 20 fixed-seed mismatch samples at tt, extracted |
+| `make skewed` | skewed.txt: the trim search on the extracted channel at sf and fs, cold with VDDH 3.6 V and hot with 3.0 V (not yet run on this version) |
+| `make mismatch` | mismatch.txt: the 8-cycle burst at mid codes on 20 fixed-seed mismatch samples at tt, extracted (not yet run on this version) |
 | `make power-down` | power_down.txt: VDDH falling in 1 us with VMID on its 10 nF, extracted |
 | `make trim-drift` | trim_drift_tt.txt: a trim search at tt started two codes away from the chosen pair |
 | `make trim-step` | doc/trim_step_tt.png |
@@ -200,4 +200,4 @@ The project uses the tools below, as installed on the machine. .ci/run checks th
 
 ## 7. Not built yet
 
-The real-number model and its agreement row, production trim as a make target, the sequencer's OpenROAD flow, and the planted circuit and logic faults are not built yet. Each stands in signoff/pending, with the plan's budgets that are missed.
+The real-number model and its agreement row, production trim as a make target, the sequencer's OpenROAD flow, and the planted circuit and logic faults are not built yet. The records of `make skewed` and `make mismatch` have not been made for this version, and design review R15 (the first edge after a long idle) is open. Each stands in signoff/pending, with the plan's budgets that are missed.
