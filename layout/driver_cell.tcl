@@ -121,3 +121,10 @@ proc track {y args} {
         via $x $y
     }
 }
+
+# Port label on a drawn shape
+proc pin {name layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make
+}

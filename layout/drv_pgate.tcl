@@ -117,12 +117,6 @@ flatten drv_pgate
 load drv_pgate
 
 # ---------------------------------------------------------------- ports
-proc pin {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
-
 foreach name {OTHER0 OTHER1 OTHER2 HOLD IN ON} x [list \
         [gate_x MNL 0] [gate_x MNL 1] [gate_x MNL 2] \
         [gate_x MNA 0] [gate_x MNA 1] [column MNS1 1]] {
