@@ -14,7 +14,7 @@ LAYOUT  := $(CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/anctri_channel.gds
 SIM     := $(BUILD)/signoff/anctri.sim
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout rtl seq synth unit burst trim-step trim-drift crossed skewed mismatch power-down layout-png signoff pending test clean
+.PHONY: all netlist layout rtl seq synth unit burst trim-step trim-drift crossed skewed mismatch trim-idle power-down layout-png signoff pending test clean
 
 all: netlist layout rtl
 
@@ -116,6 +116,21 @@ mismatch: netlist layout rtl
 	@{ echo "8-cycle burst at mid codes on fixed-seed mismatch samples at tt, extracted channel, made by make mismatch"; \
 	  $(PYTHON) scripts/record_samples.py $(BUILD)/records/mismatch/spec/burst; } > doc/records/mismatch.txt
 	@cat doc/records/mismatch.txt
+
+# Design review R15: the first turn-on edge after 10 us of idle against
+# the middle edges, on the delay cell's schematic and on its extraction.
+IDLE_CORNERS := ss_hot ff_hot
+trim-idle: netlist layout
+	@mkdir -p doc/records
+	@{ echo "first turn-on edge after 10 us of idle, mid code, trim_delay, made by make trim-idle (scripts/block_run.sh benches/blocks/trim_delay_idle.sp)"; \
+	  for corner in $(IDLE_CORNERS); do \
+	    for view in schematic extracted; do \
+	      figures=$$(EXTRACTED=$$([ $$view = extracted ] && echo 1 || echo 0) \
+	        bash scripts/block_run.sh benches/blocks/trim_delay_idle.sp $$corner | grep -v '^log:' | tr '\n' ' '); \
+	      echo "$$corner $$view: $$figures"; \
+	    done; \
+	  done; } > doc/records/trim_delay_idle.txt
+	@cat doc/records/trim_delay_idle.txt
 
 power-down: netlist layout rtl
 	@mkdir -p doc/records $(BUILD)/records

@@ -64,11 +64,14 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 + TRIM_UP0 TRIM_UP1 TRIM_UP2 TRIM_UP3 TRIM_DN0 TRIM_DN1 TRIM_DN2 TRIM_DN3
 + OUT VDDH VMID_PIN VDDL 0 anctri_channel
 
-* The long steps of this run need the tighter tolerance: at the default
-* one, ss_cold stopped with 'timestep too small' as the clamp released.
+* The long steps of this run need the tighter tolerance and a 200 ns
+* ceiling on the time step: with the default tolerance ss_cold stopped
+* with 'timestep too small' as the clamp released, and without the
+* ceiling it stopped so at 228 us, on the falling VDDL of the third
+* segment, on the drawn channel. With the ceiling all four corners run.
 .options method=gear reltol=1e-4
 .save v(OUT) i(Vvddh) i(Vsense) i(Vvddl)
-.tran 100n {s0+4*seg}
+.tran 100n {s0+4*seg} 0 200n
 
 * ---------------------------------------------------------------- figures
 * Through-current is the sum of the three supply currents, each taken

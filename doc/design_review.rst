@@ -211,17 +211,17 @@ that made them.
      - Floating bottom plates of off units loaded the first edges after an
        idle gap.
      - minor
-     - A PMOS per bit shorted each off unit to the timing node. It worked
-       on the schematic (first edge within 1 ps), but on the drawn bank it
-       put each clear bit's plate wiring on the timing node and broke the
-       trim steps, so it was taken out again. A switch on the top-plate
-       side, with the bottom plates on VSS, remains to be built.
-     - benches/blocks/trim_delay_idle.sp at ss_hot and ff_hot, recorded in
+     - The bottom-plate switches are PMOS to VDDL, each gated by an
+       inverter of its bit, so an off unit's plate rests at VDDL, where
+       its n-well junction leaves it, and never clamps below VSS. A first
+       fix, PMOS ties from each off unit to the timing node, worked on the
+       schematic but broke the drawn bank's steps and was taken out
+       (doc/failures.rst, 2.2 to 2.5).
+     - ``make trim-idle``: benches/blocks/trim_delay_idle.sp at ss_hot and
+       ff_hot on the schematic and on the extracted cell, recorded in
        doc/records/trim_delay_idle.txt.
-     - Open, listed in signoff/pending (``review_r15``). The first
-       turn-on edge after 10 us of idle is about 0.48 ns late at ss_hot
-       (schematic); the middle cycles, which the DFT reads, are not
-       affected.
+     - Fixed. The first edge after 10 us of idle comes within 1.1 ps of
+       the middle ones (0.48 ns late before the fix, schematic at ss_hot).
    * - R16
      - Seven good cycles and a stray pulse read as eight.
      - minor

@@ -64,8 +64,24 @@ Each note gives what failed, its cause and its fix, in the order met.
     the 0.3 ns and 0.6 ns rows. The same extraction with the ties taken
     out gave steps of 0.068 to 0.27 ns and a range of 0.705 ns, so the
     ties are gone again and the first edge after a long idle comes late as
-    in 2.2 (doc/records/trim_delay_idle.txt). A switch on the top-plate
-    side, which leaves the bottom plates on VSS, is the fix that remains.
+    in 2.2 (doc/records/trim_delay_idle.txt). 2.5 fixed it at the cause.
+
+2.5 Bottom-plate switches to VDDL
+    The bank's bottom-plate switches were NMOS to VSS, so an off unit's
+    plate sat on an n+ junction to the substrate that leaks it to VSS in
+    an idle gap, below the level it keeps in a burst. The switches are now
+    PMOS to VDDL, each gated by a small inverter of its bit. An off unit's
+    plate then sits on a p+ junction in the VDDL well: with the timing
+    node at VDDL at rest it rests at VDDL, where the junction leaves it,
+    and as the node falls it stays above VSS and the junction stays
+    reverse biased, so the idle gap changes nothing. The first edge after
+    10 us of idle comes within 1.1 ps of the middle ones at ss_hot and
+    ff_hot, on the schematic and on the extracted cell (make trim-idle).
+    A top-plate switch, the other fix, would have put every switch's
+    junction on the timing node. At equal widths the steps are those of
+    the NMOS bank (0.146 to 0.155 ns at tt, schematic); on the extracted
+    channel they run from 0.054 to 0.252 ns with a range of 0.704 ns at tt
+    (signoff sim trim_step).
 
 3. Output stage
 ===============
@@ -199,6 +215,13 @@ Each note gives what failed, its cause and its fix, in the order met.
     The sweep for the lowest switching VDDL took 10 s a step with 10 ps
     steps over 60 ns. It now runs 22 ns at 50 ps steps, and the whole
     margin bench takes about 27 s.
+
+5.14 Timestep too small in the power-on bench, drawn channel
+    On the extracted channel the por bench at ss_cold stopped with
+    'timestep too small' at OUT, 228 us into the run, as VDDL fell in
+    the third segment (CI run of e596c6c). The same deck with a 200 ns
+    ceiling on the time step completes at all four corners with the same
+    figures (1.95 uA at ss_cold), so the bench now has that ceiling.
 
 6. Gate drivers
 ===============

@@ -26,20 +26,27 @@ set tbus_y       23.95
 set trunk_x      11.95
 set slot_via_y   16.71
 
-set col_ms3  4.6
-set col_ms2  5.8
-set col_ms1  7.0
-set col_ms0  8.2
+set col_sw0  1.0
+set col_sw1  2.2
+set col_sw2  3.4
+set col_bi3  4.6
+set col_bi2  5.8
+set col_bi1  7.0
+set col_bi0  8.2
 set col_m6   9.4
 set col_m4   10.6
 set col_m3   12.0
 set col_m2   16.08
 set col_m7   17.28
 set col_m9   18.48
+set col_sw3  19.9
 
-# G bus heights and the columns of the bank switches
+# G bus heights, the columns of the bank switches and of the bit
+# inverters, and the heights of the BN tracks on Metal3
 array set gbus_y   {3 17.45  2 18.0  1 18.55  0 19.1}
-array set bit_col  [list 3 $col_ms3  2 $col_ms2  1 $col_ms1  0 $col_ms0]
+array set sw_col   [list 3 $col_sw3  2 $col_sw2  1 $col_sw1  0 $col_sw0]
+array set bi_col   [list 3 $col_bi3  2 $col_bi2  1 $col_bi1  0 $col_bi0]
+array set bn_y     {3 24.6  2 20.9  1 21.5  0 22.1}
 
 # ---------------------------------------------------------------- helpers
 proc rect {layer x1 y1 x2 y2} {
@@ -211,23 +218,25 @@ rect m5 [expr {[plate_x 3] + 0.85}] [expr {[plate_y 2] + $plate_size}] \
 plate_via 3 0 right
 rect m4 12.9 [expr {[plate_y 0] + 1.2}] 13.2 [expr {[plate_y 3] + 1.5}]
 
-# G buses and the drops to the switch drains
-foreach {bit x0 x1} {3 4.35 19.65  2 5.95 16.35  1 7.15 10.95  0 6.45 8.35} {
+# G buses and the risers to the switch drains in the PMOS row
+foreach {bit x0 x1} {3 4.35 20.05  2 3.55 16.35  1 2.35 10.95  0 1.15 8.35} {
     set y $gbus_y($bit)
     rect m3 [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
-    set x [expr {$bit_col($bit) + 0.15}]
+    set x [expr {$sw_col($bit) + 0.15}]
     cut via2 $x $y
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$ndrain_via_y + 0.15}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$pdrain_via_y + 0.15}]
+    rect m1 [expr {$x - 0.19}] [expr {$pdrain_via_y - 0.15}] [expr {$x + 0.13}] [expr {$pdrain_via_y + 0.15}]
+    cut via1 $x $pdrain_via_y
 }
 
 # ======================================================================
 # Devices
 # ======================================================================
 
-nmos MS3 $col_ms3 2.4
-nmos MS2 $col_ms2 1.2
-nmos MS1 $col_ms1 0.6
-nmos MS0 $col_ms0 0.3
+nmos MI3N $col_bi3 0.3
+nmos MI2N $col_bi2 0.3
+nmos MI1N $col_bi1 0.3
+nmos MI0N $col_bi0 0.3
 nmos M6  $col_m6  0.8
 nmos M4  $col_m4  1.0
 nmos M3  $col_m3  0.3 3.0
@@ -235,6 +244,14 @@ nmos M2  $col_m2  1.0
 nmos M7  $col_m7  2.0
 nmos M9  $col_m9  1.0
 
+pmos MI3P $col_bi3 0.6
+pmos MI2P $col_bi2 0.6
+pmos MI1P $col_bi1 0.6
+pmos MI0P $col_bi0 0.6
+pmos MS3 $col_sw3 2.4
+pmos MS2 $col_sw2 1.2
+pmos MS1 $col_sw1 0.6
+pmos MS0 $col_sw0 0.3
 pmos M5  $col_m4  2.0
 pmos M1  $col_m2  4.0
 pmos M8  $col_m7  4.0
@@ -253,20 +270,25 @@ rect nsd 0.6 27.65 23.4 27.95
 rect nsc 0.7 27.72 23.3 27.88
 
 # NMOS sources down to the rail
-foreach {x w} [list $col_ms3 2.4 $col_ms2 1.2 $col_ms1 0.6 $col_ms0 0.3 $col_m6 0.8 \
+foreach {x w} [list $col_bi3 0.3 $col_bi2 0.3 $col_bi1 0.3 $col_bi0 0.3 $col_m6 0.8 \
                    $col_m4 1.0 $col_m2 1.0 $col_m7 2.0 $col_m9 1.0] {
     rect m1 [expr {$x + 0.53}] 19.78 [expr {$x + 0.79}] [expr {$nact_y + 0.12}]
 }
 
 # PMOS sources up to the rail
-foreach x [list $col_m4 $col_m2 $col_m7 $col_m9] {
+foreach x [list $col_m4 $col_m2 $col_m7 $col_m9 $col_sw3] {
     rect m1 [expr {$x + 0.53}] 24.0 [expr {$x + 0.79}] 27.6
 }
 
+# The small PMOS have their source contact below 24 um
+foreach x [list $col_sw0 $col_sw1 $col_sw2 $col_bi3 $col_bi2 $col_bi1 $col_bi0] {
+    rect m1 [expr {$x + 0.53}] 23.32 [expr {$x + 0.79}] 27.6
+}
+
 # ---------------------------------------------------------------- gates
-# Each N/P pair shares its gate through the gap between the rows (a bank
-# switch has its strip to the same height alone), and
-# the gate is reached by Via1 on the right-hand side of the column.
+# Each N/P pair shares its gate through the gap between the rows, and
+# the gate is reached by Via1 on the right-hand side of the column. A
+# bank switch, alone in its column, has the pad and the via only.
 proc gate_pair {x nw} {
     global gate_via_y nact_y
     rect m1 [expr {$x + 0.275}] [expr {$nact_y + $nw + 0.14}] [expr {$x + 0.535}] 23.11
@@ -274,13 +296,23 @@ proc gate_pair {x nw} {
     cut via1 [expr {$x + 0.655}] $gate_via_y
 }
 
-foreach {x w} [list $col_ms3 2.4 $col_ms2 1.2 $col_ms1 0.6 $col_ms0 0.3 \
+foreach {x w} [list $col_bi3 0.3 $col_bi2 0.3 $col_bi1 0.3 $col_bi0 0.3 \
                    $col_m4 1.0 $col_m2 1.0 $col_m7 2.0 $col_m9 1.0] {
     gate_pair $x $w
 }
 
+proc gate_alone {x} {
+    global gate_via_y
+    rect m1 [expr {$x + 0.275}] 22.80 [expr {$x + 0.81}] 23.11
+    cut via1 [expr {$x + 0.655}] $gate_via_y
+}
+
+foreach bit {0 1 2 3} {
+    gate_alone $sw_col($bit)
+}
+
 # Trim bits and IN come up from the bottom edge
-foreach x [list $col_ms3 $col_ms2 $col_ms1 $col_ms0 $col_m2] {
+foreach x [list $col_bi3 $col_bi2 $col_bi1 $col_bi0 $col_m2] {
     rect m2 [expr {$x + 0.56}] 0 [expr {$x + 0.76}] [expr {$gate_via_y + 0.145}]
 }
 
@@ -294,14 +326,25 @@ proc drain_link {x} {
     rect m2 [expr {$x + 0.05}] [expr {$ndrain_via_y - 0.15}] [expr {$x + 0.25}] [expr {$pdrain_via_y + 0.15}]
 }
 
-foreach x [list $col_m4 $col_m7 $col_m9] {
+foreach x [list $col_bi3 $col_bi2 $col_bi1 $col_bi0 $col_m4 $col_m7 $col_m9] {
     drain_link $x
 }
 
-# Bank switch drains
-foreach x [list $col_ms3 $col_ms2 $col_ms1 $col_ms0] {
-    rect m1 [expr {$x - 0.04}] [expr {$ndrain_via_y - 0.15}] [expr {$x + 0.28}] [expr {$ndrain_via_y + 0.15}]
-    cut via1 [expr {$x + 0.15}] $ndrain_via_y
+# ---------------------------------------------------------------- BN
+# Each bit inverter's output runs on Metal3 to its switch gate: bits 0
+# to 2 to the left, bit 3 over the cell to the right-hand side.
+foreach bit {0 1 2 3} {
+    set xi [expr {$bi_col($bit) + 0.15}]
+    set xs [expr {$sw_col($bit) + 0.655}]
+    set y  $bn_y($bit)
+    rect m3 [expr {min($xi, $xs) - 0.15}] [expr {$y - 0.15}] [expr {max($xi, $xs) + 0.15}] [expr {$y + 0.15}]
+    cut via2 $xi $y
+    cut via2 $xs $y
+    rect m2 [expr {$xs - 0.1}] [expr {min($y, $gate_via_y) - 0.15}] \
+        [expr {$xs + 0.1}] [expr {max($y, $gate_via_y) + 0.15}]
+    if {$y > $pdrain_via_y} {
+        rect m2 [expr {$xi - 0.1}] $pdrain_via_y [expr {$xi + 0.1}] [expr {$y + 0.15}]
+    }
 }
 
 # OUTB and OUT run on to the top edge
@@ -366,7 +409,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 pin VSS  m1 0 0 $cell_width $rail_height
 pin VDDL m1 0 [expr {$cell_height - $rail_height}] $cell_width $cell_height
-foreach {name x} [list B3 $col_ms3 B2 $col_ms2 B1 $col_ms1 B0 $col_ms0 IN $col_m2] {
+foreach {name x} [list B3 $col_bi3 B2 $col_bi2 B1 $col_bi1 B0 $col_bi0 IN $col_m2] {
     pin $name m2 [expr {$x + 0.56}] 0 [expr {$x + 0.76}] 0.4
 }
 pin OUTB m2 [expr {$col_m7 + 0.05}] [expr {$cell_height - 0.4}] [expr {$col_m7 + 0.25}] $cell_height

@@ -4,8 +4,8 @@
 # ======================================================================
 set -euo pipefail
 
-deck=${1:?usage: block_run.sh DECK CORNER [VDDH]}
-corner=${2:?usage: block_run.sh DECK CORNER [VDDH]}
+deck=${1:?usage: [EXTRACTED=1] block_run.sh DECK CORNER [VDDH]}
+corner=${2:?usage: [EXTRACTED=1] block_run.sh DECK CORNER [VDDH]}
 root=$(cd "$(dirname "$0")/.." && pwd)
 kit=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2
 
@@ -21,6 +21,7 @@ vddh=${3:-$vddh}
 
 name=$(basename "$deck" .sp)
 run=$root/build/blocks/$name/${corner}_$vddh
+[ "${EXTRACTED:-0}" = 1 ] && run=${run}_extracted
 rm -rf "$run"; mkdir -p "$run"
 
 # run folder
@@ -40,7 +41,16 @@ rm -rf "$run"; mkdir -p "$run"
   echo ".temp $temp"
   echo ".param vdd=$vdd vddd=$vdd vddh=$vddh"
 } > "$run/corner.spice"
-cat "$root"/build/xschem/*.spice > "$run/cells.spice"
+# With EXTRACTED=1 the leaf cells come from their drawn layout, extracted
+# by sign-off with capacitance to substrate, instead of the schematics.
+if [ "${EXTRACTED:-0}" = 1 ]; then
+  (cd "$root" && signoff extract signoff/anctri_channel.toml \
+      trim_delay ls_dyn drv_pgate drv_ngate out_stage por_clamp --to "$run/extracted" > "$run/extract.log" 2>&1) \
+    || { echo "extraction failed: $run/extract.log" >&2; exit 1; }
+  cat "$run"/extracted/*.spice > "$run/cells.spice"
+else
+  cat "$root"/build/xschem/*.spice > "$run/cells.spice"
+fi
 # The corner and the cells go in after the title line, as sign-off
 # supplies them to the same deck.
 {

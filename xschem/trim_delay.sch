@@ -44,22 +44,44 @@ C {sg13g2_pr/cap_cmim.sym} 960 -120 0 0 {name=CB2 model=cap_cmim w=1.5e-6 l=1.5e
 C {lab_pin.sym} 960 -150 0 1 {name=l24 lab=T}
 C {lab_pin.sym} 960 -90 0 1 {name=l25 lab=VSS}
 T {always-on base, unit copy} 1030 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -260 0 0 {name=MS0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -260 0 0 {name=l26 lab=B0}
-C {lab_pin.sym} 1620 -290 0 1 {name=l27 lab=G0}
-C {lab_pin.sym} 1620 -230 0 1 {name=l28 lab=VSS}
-C {lab_pin.sym} 1620 -260 0 1 {name=l29 lab=VSS}
-T {bottom-plate switch, width in step with its 1 unit(s)} 1670 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -260 0 0 {name=MS0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -260 0 0 {name=l201 lab=BN0}
+C {lab_pin.sym} 1620 -290 0 1 {name=l202 lab=VDDL}
+C {lab_pin.sym} 1620 -230 0 1 {name=l203 lab=G0}
+C {lab_pin.sym} 1620 -260 0 1 {name=l204 lab=VDDL}
+T {bottom-plate switch to VDDL, width in step with its 1 unit(s); an off unit's plate rests at VDDL, where its n-well junction holds it, so it never clamps T after an idle gap} 1670 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MI0P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -600 0 0 {name=l205 lab=B0}
+C {lab_pin.sym} 1620 -630 0 1 {name=l206 lab=VDDL}
+C {lab_pin.sym} 1620 -570 0 1 {name=l207 lab=BN0}
+C {lab_pin.sym} 1620 -600 0 1 {name=l208 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -480 0 0 {name=MI0N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -480 0 0 {name=l209 lab=B0}
+C {lab_pin.sym} 1620 -510 0 1 {name=l210 lab=BN0}
+C {lab_pin.sym} 1620 -450 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 1620 -480 0 1 {name=l212 lab=VSS}
+T {bit inverter, smallest devices: it drives one switch gate and never toggles in a burst} 1670 -645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1632 -120 0 0 {name=C01 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1632 -150 0 1 {name=l30 lab=T}
 C {lab_pin.sym} 1632 -90 0 1 {name=l31 lab=G0}
 T {unit of bit 0, own instance for its own mismatch} 1702 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -260 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 -260 0 0 {name=l32 lab=B1}
-C {lab_pin.sym} 2420 -290 0 1 {name=l33 lab=G1}
-C {lab_pin.sym} 2420 -230 0 1 {name=l34 lab=VSS}
-C {lab_pin.sym} 2420 -260 0 1 {name=l35 lab=VSS}
-T {bottom-plate switch, width in step with its 2 unit(s)} 2470 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -260 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -260 0 0 {name=l213 lab=BN1}
+C {lab_pin.sym} 2420 -290 0 1 {name=l214 lab=VDDL}
+C {lab_pin.sym} 2420 -230 0 1 {name=l215 lab=G1}
+C {lab_pin.sym} 2420 -260 0 1 {name=l216 lab=VDDL}
+T {bottom-plate switch to VDDL, width in step with its 2 unit(s); an off unit's plate rests at VDDL, where its n-well junction holds it, so it never clamps T after an idle gap} 2470 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MI1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -600 0 0 {name=l217 lab=B1}
+C {lab_pin.sym} 2420 -630 0 1 {name=l218 lab=VDDL}
+C {lab_pin.sym} 2420 -570 0 1 {name=l219 lab=BN1}
+C {lab_pin.sym} 2420 -600 0 1 {name=l220 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -480 0 0 {name=MI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 -480 0 0 {name=l221 lab=B1}
+C {lab_pin.sym} 2420 -510 0 1 {name=l222 lab=BN1}
+C {lab_pin.sym} 2420 -450 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 2420 -480 0 1 {name=l224 lab=VSS}
+T {bit inverter, smallest devices: it drives one switch gate and never toggles in a burst} 2470 -645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2432 -120 0 0 {name=C11 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2432 -150 0 1 {name=l36 lab=T}
 C {lab_pin.sym} 2432 -90 0 1 {name=l37 lab=G1}
@@ -68,12 +90,23 @@ C {sg13g2_pr/cap_cmim.sym} 2432 20 0 0 {name=C12 model=cap_cmim w=1.5e-6 l=1.5e-
 C {lab_pin.sym} 2432 -10 0 1 {name=l38 lab=T}
 C {lab_pin.sym} 2432 50 0 1 {name=l39 lab=G1}
 T {unit of bit 1, own instance for its own mismatch} 2502 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -260 0 0 {name=MS2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3180 -260 0 0 {name=l40 lab=B2}
-C {lab_pin.sym} 3220 -290 0 1 {name=l41 lab=G2}
-C {lab_pin.sym} 3220 -230 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 3220 -260 0 1 {name=l43 lab=VSS}
-T {bottom-plate switch, width in step with its 4 unit(s)} 3270 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -260 0 0 {name=MS2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 -260 0 0 {name=l225 lab=BN2}
+C {lab_pin.sym} 3220 -290 0 1 {name=l226 lab=VDDL}
+C {lab_pin.sym} 3220 -230 0 1 {name=l227 lab=G2}
+C {lab_pin.sym} 3220 -260 0 1 {name=l228 lab=VDDL}
+T {bottom-plate switch to VDDL, width in step with its 4 unit(s); an off unit's plate rests at VDDL, where its n-well junction holds it, so it never clamps T after an idle gap} 3270 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=MI2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 -600 0 0 {name=l229 lab=B2}
+C {lab_pin.sym} 3220 -630 0 1 {name=l230 lab=VDDL}
+C {lab_pin.sym} 3220 -570 0 1 {name=l231 lab=BN2}
+C {lab_pin.sym} 3220 -600 0 1 {name=l232 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -480 0 0 {name=MI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 -480 0 0 {name=l233 lab=B2}
+C {lab_pin.sym} 3220 -510 0 1 {name=l234 lab=BN2}
+C {lab_pin.sym} 3220 -450 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 3220 -480 0 1 {name=l236 lab=VSS}
+T {bit inverter, smallest devices: it drives one switch gate and never toggles in a burst} 3270 -645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3232 -120 0 0 {name=C21 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3232 -150 0 1 {name=l44 lab=T}
 C {lab_pin.sym} 3232 -90 0 1 {name=l45 lab=G2}
@@ -90,12 +123,23 @@ C {sg13g2_pr/cap_cmim.sym} 3232 300 0 0 {name=C24 model=cap_cmim w=1.5e-6 l=1.5e
 C {lab_pin.sym} 3232 270 0 1 {name=l50 lab=T}
 C {lab_pin.sym} 3232 330 0 1 {name=l51 lab=G2}
 T {unit of bit 2, own instance for its own mismatch} 3302 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -260 0 0 {name=MS3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3980 -260 0 0 {name=l52 lab=B3}
-C {lab_pin.sym} 4020 -290 0 1 {name=l53 lab=G3}
-C {lab_pin.sym} 4020 -230 0 1 {name=l54 lab=VSS}
-C {lab_pin.sym} 4020 -260 0 1 {name=l55 lab=VSS}
-T {bottom-plate switch, width in step with its 8 unit(s)} 4070 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -260 0 0 {name=MS3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -260 0 0 {name=l237 lab=BN3}
+C {lab_pin.sym} 4020 -290 0 1 {name=l238 lab=VDDL}
+C {lab_pin.sym} 4020 -230 0 1 {name=l239 lab=G3}
+C {lab_pin.sym} 4020 -260 0 1 {name=l240 lab=VDDL}
+T {bottom-plate switch to VDDL, width in step with its 8 unit(s); an off unit's plate rests at VDDL, where its n-well junction holds it, so it never clamps T after an idle gap} 4070 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -600 0 0 {name=MI3P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -600 0 0 {name=l241 lab=B3}
+C {lab_pin.sym} 4020 -630 0 1 {name=l242 lab=VDDL}
+C {lab_pin.sym} 4020 -570 0 1 {name=l243 lab=BN3}
+C {lab_pin.sym} 4020 -600 0 1 {name=l244 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -480 0 0 {name=MI3N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 -480 0 0 {name=l245 lab=B3}
+C {lab_pin.sym} 4020 -510 0 1 {name=l246 lab=BN3}
+C {lab_pin.sym} 4020 -450 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 4020 -480 0 1 {name=l248 lab=VSS}
+T {bit inverter, smallest devices: it drives one switch gate and never toggles in a burst} 4070 -645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4032 -120 0 0 {name=C31 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4032 -150 0 1 {name=l56 lab=T}
 C {lab_pin.sym} 4032 -90 0 1 {name=l57 lab=G3}
