@@ -46,10 +46,11 @@ unless a row says otherwise, and each names the bench that made it.
      - Recorded make target at sf and fs running the trim search and the
        level shifters.
      - ``make skewed`` on the extracted channel (benches/records/records.toml),
-       to be recorded in doc/records/skewed.txt; the level shifters at sf
-       and fs are rows of signoff/anctri_crossed.toml.
-     - Built, not yet run on this version, listed in signoff/pending
-       (``record_skewed``).
+       recorded in doc/records/skewed.txt; the level shifters at sf and fs
+       are rows of signoff/anctri_crossed.toml.
+     - Covered. At the chosen codes Dsw lies between -0.001 and +0.088 ns
+       at sf and fs, cold and hot, and HD2 after trim between -58.0 and
+       -45.1 dBc, against -40 (extracted).
    * - R4
      - About 290 CPU-minutes of CI.
      - serious
@@ -266,8 +267,10 @@ that made them.
      - Extracted bursts at the locked corners; ``make skewed``.
      - Fixed at the locked corners: Dsw -0.08 to +0.14 ns and area skew
        -0.20 to +0.17 ns at mid codes over every corner and VDDH setting of
-       the burst bench (extracted). The skewed corners are not recorded yet
-       (``record_skewed``).
+       the burst bench (extracted). At sf and fs the area skew at the
+       chosen codes lies between -0.18 and +0.16 ns, and HD2 after trim
+       between -58.0 and -45.1 dBc; the worst, sf_hot, misses the -46 dBc
+       stretch by 0.9 dB (``make skewed``, extracted).
 
 4. Budgets of the plan
 ======================

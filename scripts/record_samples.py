@@ -30,7 +30,11 @@ def main() -> int:
     print("sample " + " ".join(NAMES))
     missing = 0
     for run in runs:
-        found = figures(run / "run.log") if (run / "run.log").is_file() else {}
+        # The deck prints some figures and the bench's post script the rest
+        found = {}
+        for log in ("run.log", "post.log"):
+            if (run / log).is_file():
+                found.update(figures(run / log))
         missing += len(found) < len(NAMES)
         sample = re.search(r"sample_(\d+)", run.name).group(1)
         print(sample + " " + " ".join(found.get(name, "none") for name in NAMES))

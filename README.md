@@ -19,7 +19,7 @@ Each command passes a VDDL delay cell, a level shifter and a gate driver to its 
  |           |           |  code 8    |   +--------+   +-----------+  SWP| |
  |           | SWP_CMD   +------------+   +--------+   +-----------+     | |
  |           |---------->| trim_delay |-->| ls_dyn |-->| drv_pgate |---+ | |
- |           |           |  code 8    |   +--------+   +-----------+ PD| | |
+ |           |           |  code 10   |   +--------+   +-----------+ PD| | |
  |           | PD_CMD_N  +-----+------+   +--------+   +-----------+   | | |
  |           |--[inv]--->| trim_delay |-->| ls_dyn |-->| drv_ngate |-+ | | |
  +-----------+           +------------+   +--------+   +-----------+ | | | |
@@ -36,7 +36,7 @@ The leaf cells are listed in the table below.
 
 | Cell | Domain | Function |
 |---|---|---|
-| `trim_delay` | VDDL | Delays the turn-on edge through a starved node loaded by a base and a 1, 2, 4, 8 bank of cap_cmim units, and passes the turn-off edge fast |
+| `trim_delay` | VDDL | Delays the turn-on edge through a starved node loaded by a base and a 1, 2, 4, 8 bank of cap_cmim units, and passes the turn-off edge fast. A PMOS takes each bit's bottom plates to VDDL, so an off unit's plate rests at VDDL and an idle gap does not move the first edge |
 | `ls_dyn` | VDDH | Latching level shifter with LV inputs under a cascode at VMID. HOLD forces it and cuts its stacks, so it draws no current while held |
 | `drv_pgate` | VDDH | Two-stage driver of the pull-up and SWP gates, forced off by HOLD |
 | `drv_ngate` | VDDH | Three-stage driver of the SWN and pull-down gates, forced off (SWN) or on (pull-down) by the hold pair |
@@ -112,6 +112,26 @@ The project's own configurations gave the figures below in the same run.
 | Level-shifter delay at VDDL 0.94 V, sf_hot / fs_hot (ns, schematic) | 0.70 / 0.47 | at most 2 | anctri_crossed, shifter |
 | Smallest signed trim step, VDDD 0.24 V under / over VDDL (ns, schematic) | 0.131 / 0.165 | at least 0.01 | anctri_crossed, delay |
 
+The trim search at the skewed corners, which sign-off does not run, gave the figures below (`make skewed`, doc/records/skewed.txt, extracted channel, on the commit before the one that recorded it; sf and fs transistors with typical passives, -20 C with VDDL 1.08 V and VDDH 3.6 V, 85 C with VDDL 1.08 V and VDDH 3.0 V). HD2 after trim meets the -40 dBc row at each; at sf_hot it misses the -46 dBc stretch, which the specification sets at the locked corners.
+
+| Figure | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|
+| HD2 before and after trim (dBc) | -45.8, -58.0 | -40.3, -45.1 | -49.3, -49.8 | -45.0, -52.1 |
+| HD3 at the chosen codes (dBc) | -57.0 | -39.7 | -53.9 | -45.6 |
+| Chosen codes TRIM_UP, TRIM_DN | 10, 8 | 8, 6 | 8, 7 | 9, 7 |
+| Dsw, area-equivalent switch skew, Dpn (ns) | 0.073, 0.015, 0.089 | -0.001, -0.182, 0.314 | 0.088, 0.158, 0.129 | 0.080, 0.081, 0.114 |
+| Worst 10-90% time (ns) | 2.01 | 3.70 | 2.19 | 3.32 |
+
+Over 20 fixed-seed mismatch samples at tt, the 8-cycle burst at mid codes, before any trim, gave the spread below (`make mismatch`, doc/records/mismatch.txt, extracted channel, same commit). Every sample had 8 good cycles.
+
+| Figure, mid codes, before trim | Mean | Sigma | Range |
+|---|---|---|---|
+| HD2 (dBc) | -46.6 | 3.0 | -54.6 to -42.3 |
+| HD3 (dBc) | -51.1 | 3.5 | -56.3 to -43.8 |
+| Dsw (ns) | -0.002 | 0.077 | -0.184 to 0.128 |
+| Area-equivalent switch skew (ns) | -0.025 | 0.078 | -0.209 to 0.104 |
+| Dpn (ns) | 0.358 | 0.096 | 0.139 to 0.552 |
+
 The burst at tt is shown below (burst bench of the same run, extracted channel, drawn by scripts/plot_burst.py). `make burst` draws it again.
 
 ![8-cycle burst at tt](doc/burst_tt.png)
@@ -174,8 +194,9 @@ Longer runs are make targets whose results are committed in doc/records/, failur
 | Command | Record |
 |---|---|
 | `make crossed` | crossed.txt: every leaf's block bench at the ten crossed corners |
-| `make skewed` | skewed.txt: the trim search on the extracted channel at sf and fs, cold with VDDH 3.6 V and hot with 3.0 V (not yet run on this version) |
-| `make mismatch` | mismatch.txt: the 8-cycle burst at mid codes on 20 fixed-seed mismatch samples at tt, extracted (not yet run on this version) |
+| `make skewed` | skewed.txt: the trim search on the extracted channel at sf and fs, cold with VDDH 3.6 V and hot with 3.0 V |
+| `make mismatch` | mismatch.txt: the 8-cycle burst at mid codes on 20 fixed-seed mismatch samples at tt, extracted |
+| `make trim-idle` | trim_delay_idle.txt: the first turn-on edge after 10 us of idle against the middle ones, delay cell schematic and extraction, ss_hot and ff_hot |
 | `make power-down` | power_down.txt: VDDH falling in 1 us with VMID on its 10 nF, extracted |
 | `make trim-drift` | trim_drift_tt.txt: a trim search at tt started two codes away from the chosen pair |
 | `make trim-step` | doc/trim_step_tt.png |
@@ -200,4 +221,4 @@ The project uses the tools below, as installed on the machine. .ci/run checks th
 
 ## 7. Not built yet
 
-The real-number model and its agreement row, production trim as a make target, the sequencer's OpenROAD flow, and the planted circuit and logic faults are not built yet. The records of `make skewed` and `make mismatch` have not been made for this version, and design review R15 (the first edge after a long idle) is open. Each stands in signoff/pending, with the plan's budgets that are missed.
+The real-number model and its agreement row, production trim as a make target, the sequencer's OpenROAD flow, and the planted circuit and logic faults are not built yet. Each stands in signoff/pending, with the plan's budgets that are missed.
