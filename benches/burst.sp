@@ -16,6 +16,7 @@ ANCTRI burst bench, 8 cycles of 4-2-4-2 at mid trim codes
 .include $ROOT/benches/include/fixture.spice
 .include $ROOT/benches/include/element.spice
 .include $ROOT/benches/include/static_codes.spice
+.include $ROOT/benches/include/trim_route.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
 
@@ -29,7 +30,10 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 .save v(xchan.pu_g) v(xchan.sn_g) v(xchan.sp_g) v(xchan.pd_g)
 .save v(xchan.pu_h) v(xchan.pu_hb) v(xchan.sn_h) v(xchan.sn_hb)
 .save v(xchan.sp_h) v(xchan.sp_hb) v(xchan.pd_h) v(xchan.pd_hb)
-.tran 0.5n 2.3u
+* A 0.25 ns ceiling on the time step: at the print step's 0.5 ns the
+* drawn channel's runs stopped with 'timestep too small' at a turn-on
+* edge at ff_hot and tt with VDDH 3.0 V (doc/failures.rst 5.16).
+.tran 0.5n 2.3u 0 0.25n
 
 .control
 run

@@ -12,6 +12,7 @@ ANCTRI power-on bench, VDDL ramps after VDDH
 .param ramp    = 100u
 
 .include $ROOT/benches/include/element.spice
+.include $ROOT/benches/include/trim_route.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
 

@@ -15,6 +15,7 @@ ANCTRI trim step bench, both banks over all 16 codes
 .include $ROOT/benches/include/rails.spice
 .include $ROOT/benches/include/fixture.spice
 .include $ROOT/benches/include/element.spice
+.include $ROOT/benches/include/trim_route.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/anctri_channel.spice
 

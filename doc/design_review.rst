@@ -50,7 +50,7 @@ unless a row says otherwise, and each names the bench that made it.
        are rows of signoff/anctri_crossed.toml.
      - Covered. At the chosen codes Dsw lies between -0.001 and +0.088 ns
        at sf and fs, cold and hot, and HD2 after trim between -58.0 and
-       -45.1 dBc, against -40 (extracted).
+       -45.1 dBc, against -40 (extracted, make skewed on commit 88ef506).
    * - R4
      - About 290 CPU-minutes of CI.
      - serious
@@ -199,15 +199,16 @@ that made them.
      - The 0.3 x 2.9 um detector gave a release sigma of about 7.5 mV, a
        5 sigma release margin and a 2 sigma trip margin at ss_cold.
      - serious
-     - Detector of 1.5 x 8.7 um, release centred between the 1.08 V
-       minimum and the level shifter's lowest working VDDL.
+     - Detector of 1.5 x 9.5 um, release centred between the 1.08 V
+       minimum and the level shifter's lowest working VDDL (8.7 um long
+       until the samples were redrawn, doc/failures.rst 4.6).
      - Clamp margin bench (benches/blocks/por_clamp_margin.sp) on ten
        fixed-seed samples at ss_cold, VDDH 3.0 and 3.6 V, rows of
        signoff/anctri_blocks.toml: release sigma, release margin, trip
        margin against the sample's own level shifter, release delay at
        VDDL 1.08 V.
-     - Fixed. Sigma about 1.4 mV; release margins of at least 50 mV, trip
-       margins of at least 34 mV, release within 0.50 us (schematic).
+     - Fixed. Sigma about 1.3 mV; release margins of at least 34 mV, trip
+       margins of at least 28 mV, release within 0.63 us (schematic).
    * - R15
      - Floating bottom plates of off units loaded the first edges after an
        idle gap.
@@ -270,7 +271,7 @@ that made them.
        the burst bench (extracted). At sf and fs the area skew at the
        chosen codes lies between -0.18 and +0.16 ns, and HD2 after trim
        between -58.0 and -45.1 dBc; the worst, sf_hot, misses the -46 dBc
-       stretch by 0.9 dB (``make skewed``, extracted).
+       stretch by 0.9 dB (``make skewed`` on commit 88ef506, extracted).
 
 4. Budgets of the plan
 ======================

@@ -21,7 +21,14 @@ Each note gives what failed, its cause and its fix, in the order met.
     0.15 pJ budget. Most of it charges the latch nodes, so the cascode, hold
     and dummy devices and the first driver stage were narrowed and the latch
     PMOS lengthened, which gave 0.17 pJ at tt in the block bench. The
-    budget is still missed and stands in signoff/pending.
+    budget is still missed and stands in signoff/pending. Three further
+    sizings were tried on the schematic in benches/blocks/ls_dyn_release.sp
+    and none was kept: the cascode and hold devices at 0.6 um instead of
+    0.8 um gave 0.163 pJ at tt (0.165 before) and slowed the 0.94 V
+    transition at ss_cold from 0.66 to 1.02 ns; with the LV inputs also
+    narrowed to 0.4 um, 0.166 pJ and 1.56 ns; the latch PMOS at 1.5 um
+    instead of 1 um long, 0.169 pJ. Where the rest of the energy goes
+    was not read apart.
 
 2. Trim delay cell
 ==================
@@ -131,6 +138,21 @@ Each note gives what failed, its cause and its fix, in the order met.
     1.024 and 0.957 V (VDDH 3.6 and 3.0 V) with a sigma of about 1.4 mV
     over ten samples, so both margins exceed 6 sigma of the 3 mV budget.
 
+4.6 Trip margin on redrawn samples
+    Adding the bit inverters of 2.5 changed the order of the mismatch
+    draws, and in the clean-clone CI run of that change the clamp margin
+    bench read a trip margin of 16.4 mV at ss_cold with VDDH 3.0 V on
+    sample 9, under the 18 mV row, where the same bench had read at least
+    34 mV before. The level shifter's lowest working VDDL spreads widely
+    over the samples (trip margins of 16 to 67 mV at 3.0 V) and the
+    release margin at 3.0 V was 117 mV, so the release stood too low at
+    3.0 V. The detector was lengthened to 9.5 um, which raises release and
+    trip alike: in the margin bench over the same samples, 8.7, 9.2, 9.5
+    and 10.5 um gave worst release margins of 50, 40, 34 and 15 mV, worst
+    trip margins of 16, 24, 28 and 42 mV and worst release delays of
+    0.50, 0.57, 0.63 and 0.94 us. 9.5 um centres the two margins within
+    the 0.8 us delay row.
+
 5. Benches and measurement
 ==========================
 
@@ -222,6 +244,39 @@ Each note gives what failed, its cause and its fix, in the order met.
     the third segment (CI run of e596c6c). The same deck with a 200 ns
     ceiling on the time step completes at all four corners with the same
     figures (1.95 uA at ss_cold), so the bench now has that ceiling.
+
+5.15 Run time of a channel run, drawn channel
+    An 8-cycle burst of the extracted channel at tt took 116 s of CPU in
+    CI (CI run of e596c6c): 97.5 s in loading devices, 7.2 s factoring and
+    2.6 s solving, over 14,627 timepoints of which 12,295 were accepted,
+    at 3.2 iterations each. The device load is the kit's PSP and HV models
+    through OSDI, about 220 transistors. Two tries on a copy of that run,
+    with the machine shared, and neither kept: bypass=1 gave the same
+    12,295 timepoints and the same load time (78 s against 84 s for the
+    unchanged deck, run beside it), so the OSDI devices are not bypassed;
+    a time-step ceiling of 2 or 5 ns instead of the 0.5 ns that the print
+    step sets gave 9,847 and 9,591 timepoints but 94 and 90 s, and moved
+    HD2 by 0.12 and 0.26 dB. The budget stays missed (signoff/pending).
+
+5.16 Timestep too small at turn-on edges, drawn channel
+    With the bit inverters of 2.5 the trim pins drive only a 0.3 um and a
+    0.6 um gate in each delay cell, where they drove the bank switches
+    before. In the clean-clone CI run of the R15 change the trim search at
+    ss_hot stopped at codes 8 and 9 with 'timestep too small' at TRIM_UP0,
+    and its retry at the tighter tolerance on a time reversal in the
+    sequencer's co-simulation; the burst at ff_hot with VDDH 3.0 V stopped
+    with 'timestep too small' at VMID, 3.3 ns after a falling clock edge,
+    at a turn-on. Each trim pin now carries 10 fF, the route from the
+    patch's trim register that the channel's extraction does not hold
+    (benches/include/trim_route.spice, in the burst, trim_step and por
+    benches). That alone completed copies of both runs, but with the
+    clamp of 4.6 the burst at ff_hot and at tt, both with VDDH 3.0 V,
+    stopped again at turn-on edges. A 0.25 ns ceiling on the time step,
+    half the print step that set it before, completes them. It costs
+    about 12% more CPU at tt (121 s against 108 s with three runs
+    sharing the machine) and moved HD2 at tt from -46.13 to -46.64 dBc
+    and Dsw from -0.002 to 0.034 ns: the runs at the 0.5 ns ceiling were
+    that far from converged in time step.
 
 6. Gate drivers
 ===============

@@ -34,6 +34,7 @@ set mph_y         25.5
 
 set md_x          17.7
 set md_y          39.85
+set md_l           9.5
 
 # Wire tracks
 set n1_y           6.6
@@ -175,7 +176,7 @@ device MNS3 sg13_hv_nmos $col_mns3 $mid_long   90  0.3 40.0 top
 
 # MD stands alone between the tap column and MNS3, about 1.8 um from
 # each, with no foreign wiring over its channel
-device MD   sg13_hv_nmos $md_x $md_y 90 1.5 8.7 both
+device MD   sg13_hv_nmos $md_x $md_y 90 1.5 $md_l both
 
 device MPH  sg13_hv_pmos $mph_x $mph_y 0 0.3 0.5 bottom
 device MP3  sg13_hv_pmos $col_p $row_a 0 1.0 0.5 bottom
@@ -247,8 +248,8 @@ rect metal1 [expr {$col_p - 0.1}] $d_y [expr {$col_p + 0.1}] [expr {$row_a - 0.7
 rect metal1 [expr {$col_n - 0.1}] $d_y [expr {$col_n + 0.1}] [expr {$row_a - 0.47}]
 
 # MD drain comes in on Metal2 across the tap column
-set md_bottom [expr {$md_y - 4.35}]
-set md_top    [expr {$md_y + 4.35}]
+set md_bottom [expr {$md_y - $md_l / 2.0}]
+set md_top    [expr {$md_y + $md_l / 2.0}]
 rect metal1 [expr {$md_x - 0.3}] [expr {$md_bottom - 1.0}] [expr {$md_x + 0.3}] [expr {$md_bottom - 0.06}]
 stack $md_x [expr {$md_bottom - 0.8}] 1 2
 stack [expr {$col_n + 0.5}] $d_y 1 2

@@ -13,12 +13,12 @@ C {opin.sym} -400 -240 0 0 {name=p3 lab=HOLD_N}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=VDDH}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=VSS}
 T {detector} -64 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -120 0 0 {name=MD l=8.7u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -120 0 0 {name=MD l=9.5u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -120 0 0 {name=l6 lab=VDDL}
 C {lab_pin.sym} 20 -150 0 1 {name=l7 lab=D}
 C {lab_pin.sym} 20 -90 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 20 -120 0 1 {name=l9 lab=VSS}
-T {long L sets the release below 1.08 V at ss_cold, 13 um2 of gate for a release sigma under 3 mV} 70 -165 0 0 0.2 0.2 {}
+T {long L sets the release between the 1.08 V minimum of VDDL and the level shifters' lowest working VDDL at ss_cold, 14 um2 of gate for a release sigma under 3 mV} 70 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MP1A l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 20 -430 0 1 {name=l11 lab=VDDH}

@@ -112,7 +112,7 @@ The project's own configurations gave the figures below in the same run.
 | Level-shifter delay at VDDL 0.94 V, sf_hot / fs_hot (ns, schematic) | 0.70 / 0.47 | at most 2 | anctri_crossed, shifter |
 | Smallest signed trim step, VDDD 0.24 V under / over VDDL (ns, schematic) | 0.131 / 0.165 | at least 0.01 | anctri_crossed, delay |
 
-The trim search at the skewed corners, which sign-off does not run, gave the figures below (`make skewed`, doc/records/skewed.txt, extracted channel, on the commit before the one that recorded it; sf and fs transistors with typical passives, -20 C with VDDL 1.08 V and VDDH 3.6 V, 85 C with VDDL 1.08 V and VDDH 3.0 V). HD2 after trim meets the -40 dBc row at each; at sf_hot it misses the -46 dBc stretch, which the specification sets at the locked corners.
+The trim search at the skewed corners, which sign-off does not run, gave the figures below (`make skewed`, doc/records/skewed.txt, extracted channel, made on commit 88ef506, before the clamp's detector was lengthened from 8.7 to 9.5 um and the burst bench's time step was capped at 0.25 ns, which moved HD2 at tt by 0.5 dB; sf and fs transistors with typical passives, -20 C with VDDL 1.08 V and VDDH 3.6 V, 85 C with VDDL 1.08 V and VDDH 3.0 V). HD2 after trim meets the -40 dBc row at each; at sf_hot it misses the -46 dBc stretch, which the specification sets at the locked corners.
 
 | Figure | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|
@@ -122,7 +122,7 @@ The trim search at the skewed corners, which sign-off does not run, gave the fig
 | Dsw, area-equivalent switch skew, Dpn (ns) | 0.073, 0.015, 0.089 | -0.001, -0.182, 0.314 | 0.088, 0.158, 0.129 | 0.080, 0.081, 0.114 |
 | Worst 10-90% time (ns) | 2.01 | 3.70 | 2.19 | 3.32 |
 
-Over 20 fixed-seed mismatch samples at tt, the 8-cycle burst at mid codes, before any trim, gave the spread below (`make mismatch`, doc/records/mismatch.txt, extracted channel, same commit). Every sample had 8 good cycles.
+Over 20 fixed-seed mismatch samples at tt, the 8-cycle burst at mid codes, before any trim, gave the spread below (`make mismatch`, doc/records/mismatch.txt, extracted channel, made on the same commit 88ef506). Every sample had 8 good cycles.
 
 | Figure, mid codes, before trim | Mean | Sigma | Range |
 |---|---|---|---|
