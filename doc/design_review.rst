@@ -37,7 +37,7 @@ unless a row says otherwise, and each names the bench that made it.
      - Fast drivers in both directions, identical VDDL delay cells on all
        four paths.
      - ``trim`` bench prints ``dsw_ns`` and ``dpn_ns`` at every corner.
-     - Covered. At the chosen codes Dsw lies between -0.05 and +0.08 ns
+     - Covered. At the chosen codes Dsw lies between -0.05 and +0.10 ns
        over the four corners (extracted).
    * - R3
      - Dsw near 1 ns at the skewed corners sf and fs, which sign-off does not
@@ -59,9 +59,9 @@ unless a row says otherwise, and each names the bench that made it.
      - ``trim`` and ``held`` print ``runs`` and ``cpu_s``; .ci/run prints its
        wall time.
      - Covered in count, over budget in time. On the extracted channel every
-       search reached its limit of 8 runs, and one channel run takes 124 to
-       156 s of CPU (burst) and up to 228 s (trim), over the 60 s budget
-       (section 4).
+       search reached its limit of 8 runs, one channel run takes 100 to
+       143 s of CPU (burst) and up to 144 s (trim), over the 60 s budget,
+       and the whole CI run 209 CPU-minutes (CI run of 3edc227, section 4).
    * - R5
      - Every HV gate sees 3.6 V at the top of the VDDH range, 0.3 V over its
        rating.
@@ -79,8 +79,8 @@ unless a row says otherwise, and each names the bench that made it.
      - ``por`` bench with VDDD held at 0;
        ``benches/blocks/ls_dyn_release.sp`` at ss_cold, VDDH 3.6 V, VDDL
        0.94 V.
-     - Covered. The shifter switches down to 0.84 V at ss_cold, at least
-       34 mV below the clamp's trip on every mismatch sample (R14).
+     - Covered. At ss_cold each mismatch sample's shifter switches at least
+       28 mV below that sample's clamp trip (R14, CI run of 3edc227).
    * - R7
      - The clamp's first stage drew about 40 uA at mid-rail on a slow ramp.
      - serious
@@ -254,8 +254,8 @@ that made them.
      - None needed.
      - Clamp margin bench at VDDH 3.0 V (ss_cold); row ``shifter_skewed``
        at sf and fs with VDDH 3.0 V in signoff/anctri_crossed.toml.
-     - Shown. At VDDH 3.0 V the shifter switches down to 0.84 V at ss_cold,
-       at least 34 mV under the clamp's trip on every sample.
+     - Shown. At VDDH 3.0 V and ss_cold each sample's shifter switches at
+       least 28 mV under that sample's clamp trip (CI run of 3edc227).
    * - R20
      - Dsw at the 50% crossings understates the switch error that HD2
        sees when the two halves' step shapes differ.
@@ -266,9 +266,9 @@ that made them.
        Dsw -0.27 ns at tt and -0.43 ns at ss_hot; the SWP delay cell now
        runs at code 10, two steps after the SWN cell.
      - Extracted bursts at the locked corners; ``make skewed``.
-     - Fixed at the locked corners: Dsw -0.08 to +0.14 ns and area skew
-       -0.20 to +0.17 ns at mid codes over every corner and VDDH setting of
-       the burst bench (extracted). At sf and fs the area skew at the
+     - Fixed at the locked corners: Dsw -0.09 to +0.16 ns and area skew
+       -0.22 to +0.21 ns at mid codes over every corner and VDDH setting of
+       the burst bench (extracted, CI run of 3edc227). At sf and fs the area skew at the
        chosen codes lies between -0.18 and +0.16 ns, and HD2 after trim
        between -58.0 and -45.1 dBc; the worst, sf_hot, misses the -46 dBc
        stretch by 0.9 dB (``make skewed`` on commit 88ef506, extracted).
@@ -306,11 +306,11 @@ keys, with the figure and the bench that made it, and are listed below.
      - extraction of the drawn trim_delay
    * - One 8-cycle channel run, one core
      - at most 60 s, extracted
-     - 124 to 156 s (burst), up to 228 s (trim)
+     - 100 to 143 s (burst), up to 144 s (trim)
      - ``burst`` (``cpu_s``), ``trim`` (``run_cpu_max_s``)
    * - Whole CI run
      - at most 150 CPU-minutes
-     - see signoff/pending
+     - 209 CPU-minutes, 2,147 s of wall time (CI run of 3edc227)
      - .ci/run (``times``)
 
 The run time of a channel run was read with several runs sharing the

@@ -67,37 +67,37 @@ The sequencer adds CLK (100 MHz, both edges used), RST_N, START, EN, BURST[3:0],
 
 ## 3. Results
 
-Every figure in this section comes from the extracted channel (capacitance only), at the corner given, from the bench named in the last column, in one run of `.ci/run` on a clean clone of this version. That run was cut short before the held searches at ss_hot and ff_hot had finished, so those two figures are missing, and the configurations anctri_channel, anctri_blocks and anctri_crossed were then run on the same clone with `signoff run`. Every row that both runs read was met. The corners are tt (27 C, VDDL 1.2 V, VDDH 3.3 V), ss_cold (-20 C, 1.08 V, 3.0 V), ss_hot (85 C, 1.08 V, 3.0 V) and ff_hot (85 C, 1.32 V, 3.6 V). Rows marked "schematic" come from the leaf schematics.
+Every figure in this section comes from the extracted channel (capacitance only), at the corner given, from the bench named in the last column, in one run of `.ci/run` on a clean clone of commit 3edc227 (the CI run of 3edc227), unless a row or paragraph names another run. Rows marked "schematic" come from the leaf schematics. The corners are tt (27 C, VDDL 1.2 V, VDDH 3.3 V), ss_cold (-20 C, 1.08 V, 3.0 V), ss_hot (85 C, 1.08 V, 3.0 V) and ff_hot (85 C, 1.32 V, 3.6 V). Every row of the specification that is built is met; the -46 dBc stretch of HD2 is missed at ss_cold by 0.16 dB.
 
 The results of the run against the specification's rows are listed in the table below.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
-| HD2 before trim, mid codes (dBc) | -46.2 | -44.8 | -43.2 | -43.2 | | trim |
-| HD2 after trim (dBc) | -57.8 | -46.2 | -59.9 | -48.5 | at most -40 (stretch -46) | trim |
-| HD2 after trim, 3 fixed-seed mismatch samples at tt (dBc) | -54.4, -54.5, -59.2 | | | | at most -40 | trim |
-| Chosen codes TRIM_UP, TRIM_DN | 10, 8 | 8, 7 | 10, 8 | 10, 8 | | trim |
-| HD3 at the chosen codes (dBc) | -55.6 | -40.9 | -43.8 | -51.4 | at most -30 | trim |
-| Worst 10-90% time (ns) | 2.52 | 3.06 | 3.83 | 2.46 | at most 8 | trim |
-| Dsw, area-equivalent switch skew and Dpn at the chosen codes (ns) | -0.009, -0.035, 0.116 | 0.082, 0.176, 0.190 | 0.051, -0.009, 0.052 | -0.047, -0.164, 0.165 | | trim |
-| HD2 with codes chosen at 27 C (dBc) | | -45.8 | not read | not read | at most -40 (stretch) | held |
+| HD2 before trim, mid codes (dBc) | -46.6 | -44.4 | -44.0 | -43.1 | | trim |
+| HD2 after trim (dBc) | -59.3 | -45.8 | -58.2 | -48.4 | at most -40 (stretch -46) | trim |
+| HD2 after trim, 3 fixed-seed mismatch samples at tt (dBc) | -49.2, -74.4, -52.9 | | | | at most -40 | trim |
+| Chosen codes TRIM_UP, TRIM_DN | 10, 8 | 8, 7 | 9, 7 | 10, 8 | | trim |
+| HD3 at the chosen codes (dBc) | -55.8 | -40.6 | -42.3 | -55.0 | at most -30 | trim |
+| Worst 10-90% time (ns) | 2.53 | 3.05 | 3.86 | 2.48 | at most 8 | trim |
+| Dsw, area-equivalent switch skew and Dpn at the chosen codes (ns) | 0.022, -0.005, 0.102 | 0.097, 0.189, 0.192 | 0.064, -0.002, 0.137 | -0.049, -0.171, 0.171 | | trim |
+| HD2 with codes chosen at 27 C (dBc) | | -45.3 | -58.2 | -48.4 | at most -40 (stretch) | held |
 | Channel runs in the search | 8 | 8 | 8 | 8 | at most 8 | trim |
 | Good cycles of 8 at VDDH 3.0 and 3.6 V (and 3.3 V at tt) | 8/8/8 | 8/8 | 8/8 | 8/8 | exactly 8 | burst |
-| Clamp release from the start of the run (ns), VDDH 3.0 and 3.6 V; VDDL is up at 220 ns | 570/554 | 685/840 | 760/774 | 567/532 | before START at 1150 ns | burst |
+| Clamp release from the start of the run (ns), VDDH 3.0 and 3.6 V; VDDL is up at 220 ns | 578/567 | 719/970 | 777/810 | 571/538 | before START at 1150 ns | burst |
 | Largest VGS of the switching HV devices (V), VDDH 3.6 V | 3.81 | 3.80 | 3.80 | 3.81 | | burst |
 | Net energy per cycle, 3-level over 2-level | 0.646 | | | | at most 0.65 | energy |
-| 3-level and 2-level energy per cycle (pJ) | 20.21, 31.28 | | | | | energy |
+| 3-level and 2-level energy per cycle (pJ) | 20.21, 31.27 | | | | | energy |
 | Analog power, continuous 3-level (uW) | 176 | | | | at most 350 | energy |
-| Largest step, TRIM_UP and TRIM_DN (ns) | 0.223, 0.211 | | | | at most 0.3 | trim_step |
-| Smallest signed step, TRIM_UP and TRIM_DN (ns) | 0.061, 0.074 | | | | at least 0.01 (own row) | trim_step |
-| Range about mid code, TRIM_UP and TRIM_DN (ns) | 0.704, 0.715 | | | | at least 0.6 | trim_step |
-| Highest OUT while VDDL ramps (V) | 5.6e-9 | 3.5e-9 | 2.0e-8 | 1.4e-7 | at most 0.1 | por |
-| Largest 1 us supply current while VDDL ramps (uA) | 2.59 | 1.95 | 1.62 | 2.84 | at most 10 | por |
+| Largest step, TRIM_UP and TRIM_DN (ns) | 0.217, 0.230 | | | | at most 0.3 | trim_step |
+| Smallest signed step, TRIM_UP and TRIM_DN (ns) | 0.065, 0.067 | | | | at least 0.01 (own row) | trim_step |
+| Range about mid code, TRIM_UP and TRIM_DN (ns) | 0.703, 0.703 | | | | at least 0.6 | trim_step |
+| Highest OUT while VDDL ramps (V) | 3.9e-9 | 2.8e-9 | 1.9e-8 | 1.4e-7 | at most 0.1 | por |
+| Largest 1 us supply current while VDDL ramps (uA) | 2.41 | 2.17 | 1.73 | 2.98 | at most 10 | por |
 | Longest time two devices on different rails conduct together (ns) | 0 | 0 | 0 | 0 | 0 (own row) | overlap |
 | Sequencer bench failures, unknown outputs | 0, 0 | | | | 0, 0 | seq |
 | Channel area (um2), against the 62,500 um2 element | 11,352 | | | | at most 62,500 | layout |
 
-The search stops at its limit of 8 runs at tt, ss_hot and ff_hot, before it has proved its centre best, because mid codes lie 2 to 4 steps from the best pair on the drawn channel. The start from the model's predicted pair is not built yet. An HD2 figure below about -55 dBc marks a null that the search found. HD2 is read to about 0.5 dB near -50 dBc.
+The search stops at its limit of 8 runs at tt, ss_hot and ff_hot, before it has proved its centre best, because mid codes lie two steps from the best pair on the drawn channel. The start from the model's predicted pair is not built yet. An HD2 figure below about -55 dBc marks a null that the search found. HD2 is read to about 0.5 dB near -50 dBc.
 
 The project's own configurations gave the figures below in the same run.
 
@@ -105,12 +105,14 @@ The project's own configurations gave the figures below in the same run.
 |---|---|---|---|
 | DRC errors in the kit's deck, LVS | 0, match (channel and six leaves) | 0, match | anctri_channel |
 | Planted layout fault (SWP delay cell tied at code 8) | caught by LVS | caught | anctri_channel |
-| Idle current of the released channel, tt / ss_cold / ff_hot (uA) | 0.51 / 0.44 / 0.67 | at most 10 | anctri_channel, idle |
-| Clamp release sigma, ss_cold, VDDH 3.0 / 3.6 V (mV, schematic) | 1.35 / 1.38 | at most 3 | anctri_blocks, clamp |
-| Clamp release and trip margins, worst of 10 samples (mV, schematic) | 50.4, 34.4 | at least 18 | anctri_blocks, clamp |
-| Clamp release delay at VDDL 1.08 V, worst sample (us, schematic) | 0.50 | at most 0.8 | anctri_blocks, clamp |
+| Idle current of the released channel, tt / ss_cold / ff_hot (uA) | 0.51 / 0.44 / 0.69 | at most 10 | anctri_channel, idle |
+| Clamp release sigma, ss_cold, VDDH 3.0 / 3.6 V (mV, schematic) | 1.30 / 1.35 | at most 3 | anctri_blocks, clamp |
+| Clamp release and trip margins, worst of 10 samples (mV, schematic) | 34.0, 28.0 | at least 18 | anctri_blocks, clamp |
+| Clamp release delay at VDDL 1.08 V, worst sample (us, schematic) | 0.63 | at most 0.8 | anctri_blocks, clamp |
 | Level-shifter delay at VDDL 0.94 V, sf_hot / fs_hot (ns, schematic) | 0.70 / 0.47 | at most 2 | anctri_crossed, shifter |
-| Smallest signed trim step, VDDD 0.24 V under / over VDDL (ns, schematic) | 0.131 / 0.165 | at least 0.01 | anctri_crossed, delay |
+| Smallest signed trim step, VDDD 0.24 V under / over VDDL (ns, schematic) | 0.133 / 0.167 | at least 0.01 | anctri_crossed, delay |
+
+The whole CI run took 2,147 s of wall time and 209 CPU-minutes (.ci/run's own count), against the plan's budget of 150 CPU-minutes, which stands in signoff/pending.
 
 The trim search at the skewed corners, which sign-off does not run, gave the figures below (`make skewed`, doc/records/skewed.txt, extracted channel, made on commit 88ef506, before the clamp's detector was lengthened from 8.7 to 9.5 um and the burst bench's time step was capped at 0.25 ns, which moved HD2 at tt by 0.5 dB; sf and fs transistors with typical passives, -20 C with VDDL 1.08 V and VDDH 3.6 V, 85 C with VDDL 1.08 V and VDDH 3.0 V). HD2 after trim meets the -40 dBc row at each; at sf_hot it misses the -46 dBc stretch, which the specification sets at the locked corners.
 
@@ -132,11 +134,11 @@ Over 20 fixed-seed mismatch samples at tt, the 8-cycle burst at mid codes, befor
 | Area-equivalent switch skew (ns) | -0.025 | 0.078 | -0.209 to 0.104 |
 | Dpn (ns) | 0.358 | 0.096 | 0.139 to 0.552 |
 
-The burst at tt is shown below (burst bench of the same run, extracted channel, drawn by scripts/plot_burst.py). `make burst` draws it again.
+The burst at tt is shown below (burst bench of the CI run of 3edc227, extracted channel, drawn by scripts/plot_burst.py). `make burst` draws it again.
 
 ![8-cycle burst at tt](doc/burst_tt.png)
 
-The trimmed steps move with the bank code as below (trim_step bench of the same run, extracted channel, tt). `make trim-step` draws it again.
+The trimmed steps move with the bank code as below (trim_step bench of the CI run of 3edc227, extracted channel, tt). `make trim-step` draws it again.
 
 ![trim step at tt](doc/trim_step_tt.png)
 
@@ -146,7 +148,7 @@ A rising edge of START starts a burst when EN is high. In each 120 ns cycle the 
 
 The channel keeps break-before-make by itself, whatever the timing of its commands. Each gate driver turns its device on only while the active flags of the devices it would short are low: the pull-up and the pull-down wait for the three others, and each switch half waits for the pull-up and the pull-down. A PMOS driver makes its device's flag from the gate through one skewed inverter, and an NMOS gate net is its own flag. A reset asserts the pull-down command at once, with or without a clock, and the interlock turns the pull-down on only once the withdrawn device is off.
 
-The clamp holds the pull-down on and the other three devices off while VDDL is below its release voltage, which lies between 0.78 and 1.03 V over the locked and crossed corners with 60 to 97 mV of hysteresis. At ss_cold its release lies at least 50 mV under the 1.08 V minimum of VDDL and its trip at least 34 mV above the lowest VDDL at which the level shifters still switch, on each of ten mismatch samples, with a release sigma of about 1.4 mV. Its starved stages release the channel up to 0.7 us after VDDL has reached its value, so a burst must not be started earlier than 1 us after VDDL is up. A release or a trip at any moment is safe through the interlock.
+The clamp holds the pull-down on and the other three devices off while VDDL is below its release voltage, which lies between 0.79 and 1.05 V over the locked and crossed corners with 84 to 100 mV of hysteresis (benches/blocks/por_clamp_ramp.sp at the locked corners and `make crossed`, schematic). At ss_cold its release lies at least 34 mV under the 1.08 V minimum of VDDL and its trip at least 28 mV above the lowest VDDL at which the sample's own level shifter still switches, on each of ten mismatch samples at VDDH 3.0 and 3.6 V, with a release sigma of about 1.3 mV. Its starved stages release the channel up to 0.75 us after VDDL has reached its value (burst bench at ss_cold, VDDH 3.6 V, extracted), so a burst must not be started earlier than 1 us after VDDL is up. A release or a trip at any moment is safe through the interlock.
 
 VMID must follow VDDH/2 when the supplies go down, and must never stand more than a diode drop above VDDH. In the recorded power-down run (`make power-down`, extracted channel, tt), VDDH fell to 0 in 1 us while VMID stayed on its 10 nF: VMID stood up to 1.54 V above VDDH, and the VMID pin delivered up to 8.7 mA into the channel through the switch PMOS half and the pull-up.
 
