@@ -48,9 +48,9 @@ unless a row says otherwise, and each names the bench that made it.
      - ``make skewed`` on the extracted channel (benches/records/records.toml),
        recorded in doc/records/skewed.txt; the level shifters at sf and fs
        are rows of signoff/anctri_crossed.toml.
-     - Covered. At the chosen codes Dsw lies between -0.001 and +0.088 ns
-       at sf and fs, cold and hot, and HD2 after trim between -58.0 and
-       -45.1 dBc, against -40 (extracted, make skewed on commit 88ef506).
+     - Covered. At the chosen codes Dsw lies between -0.016 and +0.085 ns
+       at sf and fs, cold and hot, and HD2 after trim between -60.9 and
+       -46.8 dBc, against -40 (extracted, make skewed on commit 4857c9b).
    * - R4
      - About 290 CPU-minutes of CI.
      - serious
@@ -268,10 +268,10 @@ that made them.
      - Extracted bursts at the locked corners; ``make skewed``.
      - Fixed at the locked corners: Dsw -0.09 to +0.16 ns and area skew
        -0.22 to +0.21 ns at mid codes over every corner and VDDH setting of
-       the burst bench (extracted, CI run of 3edc227). At sf and fs the area skew at the
-       chosen codes lies between -0.18 and +0.16 ns, and HD2 after trim
-       between -58.0 and -45.1 dBc; the worst, sf_hot, misses the -46 dBc
-       stretch by 0.9 dB (``make skewed`` on commit 88ef506, extracted).
+       the burst bench (extracted, CI run of 3edc227). At sf and fs the
+       area skew at the chosen codes lies between -0.20 and +0.16 ns, and
+       HD2 after trim between -60.9 and -46.8 dBc, within the -46 dBc
+       stretch (``make skewed`` on commit 4857c9b, extracted).
 
 4. Budgets of the plan
 ======================

@@ -114,25 +114,25 @@ The project's own configurations gave the figures below in the same run.
 
 The whole CI run took 2,147 s of wall time and 209 CPU-minutes (.ci/run's own count), against the plan's budget of 150 CPU-minutes, which stands in signoff/pending.
 
-The trim search at the skewed corners, which sign-off does not run, gave the figures below (`make skewed`, doc/records/skewed.txt, extracted channel, made on commit 88ef506, before the clamp's detector was lengthened from 8.7 to 9.5 um and the burst bench's time step was capped at 0.25 ns, which moved HD2 at tt by 0.5 dB; sf and fs transistors with typical passives, -20 C with VDDL 1.08 V and VDDH 3.6 V, 85 C with VDDL 1.08 V and VDDH 3.0 V). HD2 after trim meets the -40 dBc row at each; at sf_hot it misses the -46 dBc stretch, which the specification sets at the locked corners.
+The trim search at the skewed corners, which sign-off does not run, gave the figures below (`make skewed`, doc/records/skewed.txt, extracted channel, made on commit 4857c9b, whose circuit and benches are those of 3edc227; sf and fs transistors with typical passives, -20 C with VDDL 1.08 V and VDDH 3.6 V, 85 C with VDDL 1.08 V and VDDH 3.0 V). HD2 after trim meets the -40 dBc row at each, and the -46 dBc stretch too.
 
 | Figure | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|
-| HD2 before and after trim (dBc) | -45.8, -58.0 | -40.3, -45.1 | -49.3, -49.8 | -45.0, -52.1 |
-| HD3 at the chosen codes (dBc) | -57.0 | -39.7 | -53.9 | -45.6 |
-| Chosen codes TRIM_UP, TRIM_DN | 10, 8 | 8, 6 | 8, 7 | 9, 7 |
-| Dsw, area-equivalent switch skew, Dpn (ns) | 0.073, 0.015, 0.089 | -0.001, -0.182, 0.314 | 0.088, 0.158, 0.129 | 0.080, 0.081, 0.114 |
-| Worst 10-90% time (ns) | 2.01 | 3.70 | 2.19 | 3.32 |
+| HD2 before and after trim (dBc) | -46.1, -60.9 | -40.3, -46.8 | -48.9, -49.8 | -45.9, -53.1 |
+| HD3 at the chosen codes (dBc) | -58.3 | -49.4 | -63.0 | -45.8 |
+| Chosen codes TRIM_UP, TRIM_DN | 10, 8 | 10, 8 | 9, 8 | 9, 7 |
+| Dsw, area-equivalent switch skew, Dpn (ns) | 0.045, -0.013, 0.076 | -0.016, -0.198, 0.207 | 0.085, 0.155, 0.130 | 0.063, 0.061, 0.095 |
+| Worst 10-90% time (ns) | 2.02 | 3.72 | 2.18 | 3.32 |
 
-Over 20 fixed-seed mismatch samples at tt, the 8-cycle burst at mid codes, before any trim, gave the spread below (`make mismatch`, doc/records/mismatch.txt, extracted channel, made on the same commit 88ef506). Every sample had 8 good cycles.
+Over 20 fixed-seed mismatch samples at tt, the 8-cycle burst at mid codes, before any trim, gave the spread below (`make mismatch`, doc/records/mismatch.txt, extracted channel, made on the same commit 4857c9b). Every sample had 8 good cycles.
 
 | Figure, mid codes, before trim | Mean | Sigma | Range |
 |---|---|---|---|
-| HD2 (dBc) | -46.6 | 3.0 | -54.6 to -42.3 |
-| HD3 (dBc) | -51.1 | 3.5 | -56.3 to -43.8 |
-| Dsw (ns) | -0.002 | 0.077 | -0.184 to 0.128 |
-| Area-equivalent switch skew (ns) | -0.025 | 0.078 | -0.209 to 0.104 |
-| Dpn (ns) | 0.358 | 0.096 | 0.139 to 0.552 |
+| HD2 (dBc) | -45.9 | 2.3 | -50.7 to -42.6 |
+| HD3 (dBc) | -52.2 | 5.7 | -59.6 to -43.4 |
+| Dsw (ns) | 0.000 | 0.076 | -0.123 to 0.145 |
+| Area-equivalent switch skew (ns) | -0.025 | 0.077 | -0.149 to 0.119 |
+| Dpn (ns) | 0.384 | 0.096 | 0.233 to 0.575 |
 
 The burst at tt is shown below (burst bench of the CI run of 3edc227, extracted channel, drawn by scripts/plot_burst.py). `make burst` draws it again.
 
@@ -189,7 +189,7 @@ The benches are listed in the table below. The channel benches start with every 
 | idle | benches/idle.sp | The released channel with every command pin at 0, its supply current |
 | seq | scripts/seq_bench.sh | Self-checking Icarus bench of the sequencer with its reset tests, one with the clock stopped |
 
-A device conducts in the overlap bench when its gate drive exceeds the constant-current threshold (100 nA x W/L) of a replica of its own kind in the bench. HD2 and HD3 are single-bin DFTs over the four middle cycles of the 8-cycle burst (anctri/measure.py), which also prints the area-equivalent switch skew beside Dsw and counts pulses after the burst apart, with tests of known answer in tests/. The block benches in benches/blocks/ run one leaf cell, loaded by its next stage, at one corner with `scripts/block_run.sh DECK CORNER [VDDH]`, or under sign-off in the block and crossed configurations.
+A device conducts in the overlap bench when its gate drive exceeds the constant-current threshold (100 nA x W/L) of a replica of its own kind in the bench. HD2 and HD3 are single-bin DFTs over the four middle cycles of the 8-cycle burst (anctri/measure.py), which also prints the area-equivalent switch skew beside Dsw and counts pulses after the burst apart, with tests of known answer in tests/. The block benches in benches/blocks/ run one leaf cell, loaded by its next stage, at one corner with `scripts/block_run.sh DECK CORNER [VDDH]` (with `EXTRACTED=1`, on the leaves' extraction instead of their schematics), or under sign-off in the block and crossed configurations.
 
 Longer runs are make targets whose results are committed in doc/records/, failures too.
 
