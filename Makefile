@@ -124,9 +124,10 @@ trim-idle: netlist layout
 	@mkdir -p doc/records
 	@{ echo "first turn-on edge after 10 us of idle, mid code, trim_delay, made by make trim-idle (scripts/block_run.sh benches/blocks/trim_delay_idle.sp)"; \
 	  for corner in $(IDLE_CORNERS); do \
-	    for view in schematic extracted; do \
-	      figures=$$(EXTRACTED=$$([ $$view = extracted ] && echo 1 || echo 0) \
-	        bash scripts/block_run.sh benches/blocks/trim_delay_idle.sp $$corner | grep -v '^log:' | tr '\n' ' '); \
+	    for extracted in 0 1; do \
+	      view=$$([ $$extracted = 1 ] && echo extracted || echo schematic); \
+	      figures=$$(EXTRACTED=$$extracted bash scripts/block_run.sh benches/blocks/trim_delay_idle.sp $$corner \
+	        | grep -v '^log:' | tr '\n' ' '); \
 	      echo "$$corner $$view: $$figures"; \
 	    done; \
 	  done; } > doc/records/trim_delay_idle.txt

@@ -43,9 +43,12 @@ rm -rf "$run"; mkdir -p "$run"
 } > "$run/corner.spice"
 # With EXTRACTED=1 the leaf cells come from their drawn layout, extracted
 # by sign-off with capacitance to substrate, instead of the schematics.
+# The leaves are those whose schematics are netlisted in build/xschem/.
 if [ "${EXTRACTED:-0}" = 1 ]; then
-  (cd "$root" && signoff extract signoff/anctri_channel.toml \
-      trim_delay ls_dyn drv_pgate drv_ngate out_stage por_clamp --to "$run/extracted" > "$run/extract.log" 2>&1) \
+  cells=$(cd "$root/build/xschem" && ls *.spice | sed 's/\.spice$//')
+  # shellcheck disable=SC2086
+  (cd "$root" && signoff extract signoff/anctri_channel.toml $cells \
+      --to "$run/extracted" > "$run/extract.log" 2>&1) \
     || { echo "extraction failed: $run/extract.log" >&2; exit 1; }
   cat "$run"/extracted/*.spice > "$run/cells.spice"
 else
