@@ -278,6 +278,22 @@ Each note gives what failed, its cause and its fix, in the order met.
     and Dsw from -0.002 to 0.034 ns: the runs at the 0.5 ns ceiling were
     that far from converged in time step.
 
+5.17 Mismatch record with no figures
+    The first `make mismatch` record listed every sample's figures as
+    missing: scripts/record_samples.py read only run.log, where the burst
+    deck prints the release time, while HD2, HD3, Dsw, Dpn and the good
+    cycles come from the bench's post script, in post.log. It now reads
+    both logs.
+
+5.18 Record runs beside CI
+    A `make mismatch` started beside a clean-clone CI run, at low
+    priority with the machine loaded about 2.5 times over, lost 8 of its
+    20 samples to sign-off's 15-minute time-out of the burst bench. The
+    record was made again once CI had finished. Two extracted block runs
+    started together also stopped, because both asked sign-off to extract
+    into the same folder; block runs with EXTRACTED=1 are made one at a
+    time.
+
 6. Gate drivers
 ===============
 
