@@ -14,9 +14,9 @@ LAYOUT  := $(CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/anctri_channel.gds
 SIM     := $(BUILD)/signoff/anctri.sim
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout rtl seq synth unit burst trim-step trim-drift crossed skewed mismatch trim-idle power-down layout-png signoff pending test clean
+.PHONY: all netlist layout rtl model seq synth flow flow-png unit burst trim-step trim-drift crossed skewed mismatch sweep trim trim-idle power-down layout-png signoff pending test clean
 
-all: netlist layout rtl
+all: netlist layout rtl model
 
 # ---------------------------------------------------------------- leaf cells
 netlist: $(NETLIST)
@@ -52,16 +52,48 @@ $(BUILD)/rtl/anctri_seq_cosim.vvp: rtl/anctri_seq.sv rtl/anctri_seq_cosim.sv scr
 seq:
 	bash scripts/seq_bench.sh
 
+# ---------------------------------------------------------------- channel model
+# Icarus runs the model for a few code pairs and Verilator for the sweep
+# over all 256, where it is about 300 times faster.
+MODEL_SOURCES := rtl/anctri_seq.sv rtl/anctri_model.sv tb/anctri_model_sweep.sv
+
+model: $(BUILD)/model/anctri_model_sweep.vvp $(BUILD)/model/verilator/anctri_model_sweep
+
+$(BUILD)/model/anctri_model_sweep.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s anctri_model_sweep -o $@ $(MODEL_SOURCES)
+
+$(BUILD)/model/verilator/anctri_model_sweep: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing -j 2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module anctri_model_sweep \
+	  -Mdir $(@D) -o anctri_model_sweep $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 \
+	  || { tail -30 $(BUILD)/model/verilator.log; exit 1; }
+
 # Synthesis in Yosys must map the sequencer with flip-flops and no latch.
 synth:
 	yosys -q -p 'read_slang rtl/anctri_seq.sv; synth -top anctri_seq; select -assert-none t:$$_DLATCH_* t:$$dlatch; select -assert-min 20 t:$$_DFF*'
 
+# ---------------------------------------------------------------- sequencer flow
+# The kit's OpenROAD flow from the RTL to a routed, filled sequencer,
+# timed at the slow and the fast corner.
+FLOW_GDS := $(BUILD)/flow/results/ihp-sg13g2/anctri_seq/base/6_final.gds
+
+flow:
+	bash scripts/flow_bench.sh
+
+$(FLOW_GDS): rtl/anctri_seq.sv $(wildcard flow/*) scripts/flow_bench.sh
+	bash scripts/flow_bench.sh
+
+flow-png: $(FLOW_GDS)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/plot_layout.py $(FLOW_GDS) doc/seq_layout.png
+	@test $$(stat -c %s doc/seq_layout.png) -lt 150000 || { echo "doc/seq_layout.png is 150 kB or more"; exit 1; }
+
 # ---------------------------------------------------------------- measurement tests
-unit:
+unit: model
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- main job
-# The 8-cycle burst and the energy bench at tt, from the schematic.
+# The 8-cycle burst and the energy bench at tt, on the extracted channel.
 burst: netlist layout rtl
 	signoff sim $(CONFIG) burst --corner tt --at vddh=3.3
 	signoff sim $(CONFIG) energy --corner tt
@@ -77,9 +109,9 @@ trim-step: netlist layout rtl
 # the pair it chooses from mid codes. The record is committed.
 DRIFT_START ?= 10,7
 
-# signoff sim exits non-zero here because the model row has no figure yet,
-# so the record is checked for the search's own figures instead.
-trim-drift: netlist layout rtl
+# A row missed here makes signoff sim exit non-zero, so the record is
+# checked for the search's own figures instead.
+trim-drift: netlist layout rtl model
 	@mkdir -p doc/records
 	-ANCTRI_TRIM_START=$(DRIFT_START) signoff sim $(CONFIG) trim --corner tt --samples 0
 	grep -q '^code_up = ' $(SIM).trim/spec/trim/tt/command.log
@@ -99,7 +131,7 @@ SKEWED  := sf_cold sf_hot fs_cold fs_hot
 skewed: netlist layout rtl
 	@mkdir -p doc/records $(BUILD)/records
 	@for corner in $(SKEWED); do \
-	  signoff sim $(RECORDS) trim --corner $$corner --out $(BUILD)/records/skewed_$$corner \
+	  signoff sim $(RECORDS) trim --corner $$corner --samples 0 --out $(BUILD)/records/skewed_$$corner \
 	    > $(BUILD)/records/skewed_$$corner.log 2>&1 & \
 	done; wait
 	@{ echo "trim search at the skewed corners, extracted channel, made by make skewed"; \
@@ -116,6 +148,34 @@ mismatch: netlist layout rtl
 	@{ echo "8-cycle burst at mid codes on fixed-seed mismatch samples at tt, extracted channel, made by make mismatch"; \
 	  $(PYTHON) scripts/record_samples.py $(BUILD)/records/mismatch/spec/burst; } > doc/records/mismatch.txt
 	@cat doc/records/mismatch.txt
+
+# The model's HD2 over all 256 code pairs at the locked and the skewed
+# corners, each from its own stepped-code run of the extracted channel.
+SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot
+
+sweep: netlist layout rtl model
+	@mkdir -p doc/records $(BUILD)/records
+	-signoff sim $(RECORDS) sweep --corner $(SWEEP_CORNERS) --out $(BUILD)/records/sweep \
+	  > $(BUILD)/records/sweep.log 2>&1
+	$(PYTHON) scripts/record_sweep.py $(BUILD)/records/sweep/spec/sweep doc/records/model_sweep.txt doc/model_sweep.png
+	@head -20 doc/records/model_sweep.txt
+
+# Production trim: each fixed-seed mismatch sample, named by its seed,
+# is trimmed from the model's pair. Seeds 1 to 20 at tt are the samples
+# of make mismatch. The two runs share the eight cores.
+TRIM_SAMPLES_TT      ?= 20
+TRIM_SAMPLES_CORNERS ?= 5
+
+trim: netlist layout rtl model
+	@mkdir -p doc/records $(BUILD)/records
+	-signoff sim $(RECORDS) production -j 5 --corner tt --samples $(TRIM_SAMPLES_TT) --out $(BUILD)/records/trim_tt \
+	  > $(BUILD)/records/trim_tt.log 2>&1 & \
+	signoff sim $(RECORDS) production -j 3 --corner ss_cold,ff_hot --samples $(TRIM_SAMPLES_CORNERS) \
+	  --out $(BUILD)/records/trim_corners > $(BUILD)/records/trim_corners.log 2>&1 & \
+	wait
+	$(PYTHON) scripts/record_trim.py doc/records/production_trim.txt doc/trim_histogram.png \
+	  $(BUILD)/records/trim_tt/spec/production $(BUILD)/records/trim_corners/spec/production
+	@cat doc/records/production_trim.txt
 
 # Design review R15: the first turn-on edge after 10 us of idle against
 # the middle edges, on the delay cell's schematic and on its extraction.
@@ -144,7 +204,7 @@ power-down: netlist layout rtl
 # ---------------------------------------------------------------- sign-off
 # Runs every configuration, prints the pending list whatever the
 # verdicts, then fails if any configuration failed.
-signoff: netlist layout rtl
+signoff: netlist layout rtl model
 	@status=0; for config in $(CONFIGS); do \
 	  echo; echo "==== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -154,7 +214,7 @@ signoff: netlist layout rtl
 pending:
 	@cat signoff/pending
 
-test: netlist layout rtl synth unit signoff
+test: netlist layout rtl model synth unit signoff
 
 clean:
 	rm -rf $(BUILD)

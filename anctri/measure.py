@@ -298,6 +298,38 @@ def area_time(wave: Waveform, step: Step, points: int = 2001) -> float:
     return float(step.stop - np.sum((done[1:] + done[:-1]) / 2 * np.diff(grid)))
 
 
+def step_moments(wave: Waveform, step: Step, points: int = 2001,
+                 ends: float = 1e-9) -> tuple[float, float]:
+    """Mean and standard deviation of the step's slope taken as a density.
+
+    An exponential step from t0 with time constant tau gives t0 + tau and
+    tau. The step is scaled between the output's own levels over the first
+    and last nanosecond of its window, because a plateau error of 0.1% at
+    the far end of the window already moves the spread by tens of ps.
+    """
+    before = wave.mean("out", step.start, step.start + ends)
+    after = wave.mean("out", step.stop - ends, step.stop)
+    if before == after:
+        raise MeasureError(f"{wave.source}: step {step.name} of cycle {step.cycle + 1} has no swing")
+    grid = np.linspace(step.start, step.stop, points)
+    done = (np.interp(grid, wave.time, wave.out) - before) / (after - before)
+    done[grid < step.start + ends] = 0.0
+    done[grid > step.stop - ends] = 1.0
+
+    # moments by parts, about the window's start
+    offset = grid - step.start
+    span = step.stop - step.start
+
+    def integral(values):
+        return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(offset)))
+
+    mean = span - integral(done)
+    variance = span ** 2 - 2 * integral(offset * done) - mean ** 2
+    if not variance > 0:
+        raise MeasureError(f"{wave.source}: step {step.name} of cycle {step.cycle + 1} has no spread")
+    return step.start + mean, math.sqrt(variance)
+
+
 def cycle_good(row: list[Step], phase: float) -> bool:
     """Every step found within half a phase of its place and every plateau settled."""
     return all(step.t50 is not None and step.onset is not None and step.settled

@@ -12,6 +12,7 @@ CODE_MIN    = 0
 CODE_MAX    = 15
 CODE_SUM    = 16
 NEAR_DB     = 0.2
+PREDICT_DB  = 1.0
 NEAR_MARGIN = 1e-9
 MAX_RUNS    = 8
 
@@ -30,8 +31,8 @@ def check_pair(pair) -> Pair:
     return int(up), int(dn)
 
 
-def pick_best(results: Mapping[Pair, float]) -> Pair:
-    """Lowest HD2, or within 0.2 dB of it the code sum nearest 16."""
+def pick_best(results: Mapping[Pair, float], near: float = NEAR_DB) -> Pair:
+    """Lowest HD2, or within near (0.2 dB) of it the code sum nearest 16."""
     if not results:
         raise ValueError("no HD2 results to pick from")
     for pair, hd2 in results.items():
@@ -42,8 +43,18 @@ def pick_best(results: Mapping[Pair, float]) -> Pair:
     lowest = min(results.values())
 
     # A small margin keeps a pair exactly 0.2 dB above the lowest inside the group despite rounding.
-    near = [pair for pair, hd2 in results.items() if hd2 <= lowest + NEAR_DB + NEAR_MARGIN]
-    return min(near, key=lambda pair: (abs(sum(pair) - CODE_SUM), results[pair], pair))
+    group = [pair for pair, hd2 in results.items() if hd2 <= lowest + near + NEAR_MARGIN]
+    return min(group, key=lambda pair: (abs(sum(pair) - CODE_SUM), results[pair], pair))
+
+
+def predict(results: Mapping[Pair, float]) -> Pair:
+    """The model's pair: as pick_best, within 1 dB, the model's accuracy.
+
+    The model's HD2 runs nearly flat along the valley of equal code
+    difference, where its own error decides the lowest pair, so the
+    code sum nearest 16 is taken over a wider group to keep HD3 low.
+    """
+    return pick_best(results, PREDICT_DB)
 
 
 # ---------------------------------------------------------------- search

@@ -15,6 +15,7 @@ ANCTRI burst bench, 8 cycles of 4-2-4-2 at mid trim codes
 .include $ROOT/benches/include/rails.spice
 .include $ROOT/benches/include/fixture.spice
 .include $ROOT/benches/include/element.spice
+.include $ROOT/benches/include/start.spice
 .include $ROOT/benches/include/static_codes.spice
 .include $ROOT/benches/include/trim_route.spice
 .include $ROOT/benches/include/sequencer.spice

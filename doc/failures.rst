@@ -325,3 +325,56 @@ Each note gives what failed, its cause and its fix, in the order met.
     node. The flag tracks now run on Metal5 at 2.5 um pitch (68 fF on the
     four flags instead of 93 fF), and the drivers' last stages are a third
     smaller, which saved 0.3 pJ a cycle on the schematic.
+
+7. Channel model
+================
+
+7.1 Bank delays that do not add
+    The first model gave each trimmed path a delay at code 0 and one
+    weight for each bit, fitted by least squares to codes 0, 1, 2, 4, 8
+    and 15 of one stepped-code run. On the extracted channel at tt the
+    pull-up edge at code 15 came 0.47 ns earlier than its four bits'
+    weights added up to, and bit 1 moved the edge by 0.23 to 0.34 ns
+    depending on the bits beside it, so the worst fit residual was
+    0.11 ns and the predicted pair (12, 11) lay far from the pair of the
+    search (10, 8). The timing node's delay grows less than in proportion
+    to its load. The model now holds a delay for each code, measured at
+    codes 0, 2, 4, 6, 8, 10, 12 and 15 in one run and taken straight
+    between them.
+
+7.2 Code changed too close to the edge
+    In the first stepped-code run both banks changed code 8 ns before the
+    pull-down's turn-on edge. The pull-down delay at code 8 read 6.307,
+    6.335 and 6.355 ns in three cycles, against three equal readings of
+    the pull-up, whose code changed 55 ns ahead. Each bank now changes
+    code at least 10 ns after its own command turned off and 60 ns before
+    it turns on again (benches/include/stepped_codes.spice), and the codes
+    are interleaved along the burst.
+
+7.3 Parameter file order
+    The first parameter file listed the delays in the order of the paths'
+    list in anctri/model.py, not in the order anctri_model.sv reads them.
+    The model checks each name as it reads it, so the sweep stopped with
+    the name it expected. The writer now has its own order, and a test
+    runs a written file through the model.
+
+8. Sequencer flow
+=================
+
+8.1 Routing time on the platform's tracks
+    With the platform's own routing tracks, which miss the cells' grid,
+    pin access took 47 s and detailed routing 67 s, with 38 DRC
+    violations after the first iteration. Tracks on a 0.48 um by 0.42 um
+    grid on Metal1 to Metal5 (flow/make_tracks.tcl) and a layer adjustment
+    of 0.3 brought the two steps to 15 s and 29 s, and the whole flow from
+    176 to 105 CPU-seconds, with no violation at the end in either case.
+
+8.2 Files written outside build/
+    The flow's Yosys wrote its command history under the home folder, and
+    the final report writes a scratch file into the working folder. The
+    bench now runs make inside build/flow with XDG_STATE_HOME there.
+
+8.3 A summary read as figures
+    The bench first echoed a per-corner summary on stderr, and a line
+    such as 'die_um = 116.33 x 116.33' was read as a figure of 116.33. The
+    summary now goes only to build/flow/summary.txt.

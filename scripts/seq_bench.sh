@@ -19,7 +19,7 @@ fail() {
 command -v iverilog > /dev/null || fail "iverilog not found"
 command -v vvp > /dev/null || fail "vvp not found"
 if ! iverilog -g2012 -Wall -s anctri_seq_tb -o "$out/anctri_seq_tb.vvp" \
-    rtl/anctri_seq.sv tb/anctri_seq_tb.sv > "$out/compile.log" 2>&1; then
+    rtl/anctri_seq.sv rtl/anctri_model.sv tb/anctri_seq_tb.sv > "$out/compile.log" 2>&1; then
   cat "$out/compile.log" >&2
   fail "compile failed, see $out/compile.log"
 fi

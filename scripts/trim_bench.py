@@ -13,11 +13,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from anctri.measure import MeasureError, WaveformError, measure_burst, read_wrdata  # noqa: E402
-from anctri.trim import search  # noqa: E402
+from anctri import model  # noqa: E402
+from anctri.measure import (MeasureError, WaveformError, measure_burst, read_columns,  # noqa: E402
+                            read_wrdata)
+from anctri.trim import predict, search  # noqa: E402
 
-DECK = ROOT / "benches" / "burst.sp"
-MID = (8, 8)
+DECK        = ROOT / "benches" / "burst.sp"
+STEPS_DECK  = ROOT / "benches" / "model_steps.sp"
+MODEL_BUILD = ROOT / "build" / "model"
+MID         = (8, 8)
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
@@ -51,13 +55,13 @@ class Channel:
         self.spiceinit = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
             f"osdi {kit / name}.osdi\n" for name in OSDI)
 
-    def deck(self, up: int, dn: int) -> str:
-        title, body = DECK.read_text().split("\n", 1)
-        for name, code in (("code_up", up), ("code_dn", dn)):
+    def deck(self, source: Path, codes: dict[str, int]) -> str:
+        title, body = source.read_text().split("\n", 1)
+        for name, code in codes.items():
             body, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {code}", body,
                                   flags=re.MULTILINE)
             if count != 1:
-                raise BenchError(f"{DECK} has {count} lines setting {name}")
+                raise BenchError(f"{source} has {count} lines setting {name}")
         return f"{title}\n{self.header}\n.include {self.netlist}\n{expand(body)}"
 
     def simulate(self, folder: Path, deck: str) -> tuple[bool, str]:
@@ -72,15 +76,13 @@ class Channel:
                            text, flags=re.MULTILINE | re.IGNORECASE)
         return status == 0 and not failed, text
 
-    def run(self, up: int, dn: int, tag: str) -> dict:
-        folder = self.work / f"{tag}_{up:02d}_{dn:02d}"
+    def transient(self, folder: Path, deck: str, what: str) -> None:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.spiceinit)
 
         # A run that stops on 'timestep too small' is made once more at a
         # tenth of the relative tolerance; any other failure, or a second
         # one, fails the bench.
-        deck = self.deck(up, dn)
         passed, text = self.simulate(folder, deck)
         if not passed and "timestep too small" in text.lower():
             self.retries += 1
@@ -88,11 +90,17 @@ class Channel:
             tighter, count = re.subn(r"^\.options method=gear\s*$", ".options method=gear reltol=1e-4",
                                      deck, flags=re.MULTILINE)
             if count != 1:
-                raise BenchError(f"{DECK} has {count} '.options method=gear' lines")
+                raise BenchError(f"the deck of {what} has {count} '.options method=gear' lines")
             passed, text = self.simulate(folder, tighter)
         self.runs += 1
         if not passed:
-            raise BenchError(f"ngspice failed at codes {up}, {dn}: see {folder / 'run.log'}")
+            raise BenchError(f"ngspice failed at {what}: see {folder / 'run.log'}")
+
+    def run(self, up: int, dn: int, tag: str) -> dict:
+        if (tag, up, dn) in self.figures:
+            return self.figures[(tag, up, dn)]
+        folder = self.work / f"{tag}_{up:02d}_{dn:02d}"
+        self.transient(folder, self.deck(DECK, {"code_up": up, "code_dn": dn}), f"codes {up}, {dn}")
 
         try:
             figures = measure_burst(read_wrdata(folder / "burst.txt")).figures()
@@ -104,6 +112,52 @@ class Channel:
         print(f"run {self.runs}: {tag} codes {up:2d} {dn:2d}  HD2 {figures['hd2_dbc']:.2f} dBc",
               file=sys.stderr)
         return figures
+
+
+# ---------------------------------------------------------------- model
+class Model:
+    """Parameters from one stepped-code run, then the sweep over all pairs"""
+
+    def __init__(self, channel: Channel, tag: str):
+        folder = channel.work / f"{tag}_steps"
+        channel.transient(folder, channel.deck(STEPS_DECK, {}), "the stepped-code run")
+        before = child_cpu()
+        try:
+            self.parameters = model.fit(read_wrdata(folder / "burst.txt"),
+                                        read_columns(folder / "commands.txt"),
+                                        model.deck_codes(STEPS_DECK))
+            work = channel.work / f"{tag}_model"
+            work.mkdir(parents=True, exist_ok=True)
+            path = self.parameters.write(work / "parameters.txt")
+            self.results = model.sweep(MODEL_BUILD, path, work)
+            self.predicted = predict({pair: hd2 for pair, (hd2, _) in self.results.items()})
+            model.agree(self.results, model.pairs(MODEL_BUILD, path, work, sorted({MID, self.predicted})))
+        except (WaveformError, model.ModelError) as error:
+            raise BenchError(f"model: {error}") from error
+        self.cpu = child_cpu() - before
+
+    def hd2(self, pair) -> float:
+        return self.results[pair][0]
+
+    def figures(self) -> dict:
+        found = {
+            "predicted_up":             self.predicted[0],
+            "predicted_dn":             self.predicted[1],
+            "model_hd2_predicted_dbc":  self.hd2(self.predicted),
+            "model_hd2_mid_dbc":        self.hd2(MID),
+        }
+        for path in ("pu", "pd"):
+            table = self.parameters.delay[path]
+            found[f"model_{path}_delay_mid_ns"] = table[8] * 1e9
+            found[f"model_{path}_span_ns"] = (table[15] - table[0]) * 1e9
+        for path in ("swn", "swp"):
+            found[f"model_{path}_delay_ns"] = self.parameters.delay[path] * 1e9
+        for path in model.PATHS:
+            found[f"model_{path}_tau_ns"] = self.parameters.tau[path] * 1e9
+        for path in model.PATHS:
+            found[f"model_{path}_held_mv"] = self.parameters.held[path] * 1e3
+        found["model_cpu_s"] = self.cpu
+        return found
 
 
 def expand(text: str, depth: int = 0) -> str:
@@ -134,7 +188,9 @@ def trim(channel: Channel, tag: str, start=MID):
     return result, channel.figures[(tag, *result.pair)], channel.figures[(tag, *start)]
 
 
-def start_pair(text: str):
+def start_pair(text: str | None):
+    if text is None:
+        return None
     match = re.fullmatch(r"\s*(\d+)\s*,\s*(\d+)\s*", text)
     if not match:
         raise BenchError(f"start pair '{text}' is not UP,DN")
@@ -144,10 +200,13 @@ def start_pair(text: str):
 # ---------------------------------------------------------------- main
 def main() -> int:
     parser = argparse.ArgumentParser(description="Trim search on the whole channel.")
-    parser.add_argument("--held", action="store_true",
-                        help="choose the codes at 27 C, then measure at the corner's temperature")
-    parser.add_argument("--start", default=os.environ.get("ANCTRI_TRIM_START", "8,8"),
-                        help="first code pair UP,DN (default mid codes, or $ANCTRI_TRIM_START)")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--held", action="store_true",
+                      help="choose the codes at 27 C, then measure at the corner's temperature")
+    mode.add_argument("--sweep", action="store_true",
+                      help="the model's sweep and its error at mid codes, no search")
+    parser.add_argument("--start", default=os.environ.get("ANCTRI_TRIM_START"),
+                        help="first code pair UP,DN (default the model's prediction, or $ANCTRI_TRIM_START)")
     options = parser.parse_args()
     start = start_pair(options.start)
 
@@ -159,35 +218,48 @@ def main() -> int:
 
     if options.held:
         channel = Channel(work, header_at(header, 27.0), netlist)
-        result, chosen, _ = trim(channel, "at27", start)
+        predicted = Model(channel, "at27")
+        result, chosen, _ = trim(channel, "at27", start or predicted.predicted)
         channel.header = header
         held = channel.run(*result.pair, "held")
         figures = {
             "hd2_dbc":       held["hd2_dbc"],
             "hd2_27c_dbc":   chosen["hd2_dbc"],
+            "predicted_up":  predicted.predicted[0],
+            "predicted_dn":  predicted.predicted[1],
             "code_up":       result.pair[0],
             "code_dn":       result.pair[1],
-            "runs":          channel.runs,
+            "runs":          result.runs,
+            "channel_runs":  channel.runs,
         }
     else:
         channel = Channel(work, header, netlist)
-        result, chosen, before = trim(channel, "trim", start)
+        predicted = Model(channel, "model")
+        before = channel.run(*MID, "trim")
         figures = {
-            "hd2_dbc":        chosen["hd2_dbc"],
-            "hd2_before_dbc": before["hd2_dbc"],
-            "start_up":       start[0],
-            "start_dn":       start[1],
-            "hd3_dbc":        chosen["hd3_dbc"],
-            "edge_ns":        chosen["edge_ns"],
-            "dsw_ns":         chosen["dsw_ns"],
-            "dsw_area_ns":    chosen["dsw_area_ns"],
-            "dpn_ns":         chosen["dpn_ns"],
-            "dwell_err_ns":   chosen["dwell_err_ns"],
-            "code_up":        result.pair[0],
-            "code_dn":        result.pair[1],
-            "runs":           channel.runs,
-            "search_centre":  int(result.stop == "centre"),
+            "hd2_before_dbc":  before["hd2_dbc"],
+            "model_error_db":  model.distance_db(predicted.hd2(MID), before["hd2_dbc"]),
         }
+        figures.update(predicted.figures())
+        if not options.sweep:
+            first = start or predicted.predicted
+            result, chosen, _ = trim(channel, "trim", first)
+            figures.update({
+                "hd2_dbc":        chosen["hd2_dbc"],
+                "start_up":       first[0],
+                "start_dn":       first[1],
+                "hd3_dbc":        chosen["hd3_dbc"],
+                "edge_ns":        chosen["edge_ns"],
+                "dsw_ns":         chosen["dsw_ns"],
+                "dsw_area_ns":    chosen["dsw_area_ns"],
+                "dpn_ns":         chosen["dpn_ns"],
+                "dwell_err_ns":   chosen["dwell_err_ns"],
+                "code_up":        result.pair[0],
+                "code_dn":        result.pair[1],
+                "runs":           result.runs,
+                "channel_runs":   channel.runs,
+                "search_centre":  int(result.stop == "centre"),
+            })
     figures["numeric_retries"] = channel.retries
     figures["run_cpu_max_s"] = max(channel.cpu)
     figures["cpu_s"] = sum(channel.cpu)

@@ -11,6 +11,7 @@ module anctri_seq_tb;
   localparam realtime SETTLE      = 0.001;
   localparam int      CYCLE       = 12;
   localparam int      CLOCK_LIMIT = 8000;
+  localparam realtime STOP_WAIT   = 20.0;
 
   // Level indices, one per command
   localparam int NONE     = -1;
@@ -33,8 +34,13 @@ module anctri_seq_tb;
   wire        pd_cmd_n;
   wire        busy;
 
+  real        out;
+  real        vmid;
+
   int         failures;
   int         unknown_outputs;
+  int         level_checks;
+  int         output_checks;
   bit         checking;
 
   anctri_seq dut (
@@ -49,6 +55,17 @@ module anctri_seq_tb;
     .swp_cmd  (swp_cmd),
     .pd_cmd_n (pd_cmd_n),
     .busy     (busy)
+  );
+
+  anctri_model model (
+    .pu_cmd   (pu_cmd),
+    .swn_cmd  (swn_cmd),
+    .swp_cmd  (swp_cmd),
+    .pd_cmd_n (pd_cmd_n),
+    .trim_up  (4'd8),
+    .trim_dn  (4'd8),
+    .out      (out),
+    .vmid     (vmid)
   );
 
   // ======================================================================
@@ -106,6 +123,8 @@ module anctri_seq_tb;
 
   task automatic expect_state(input int level, input logic busy_expected, input string what);
     int seen = observed_level();
+    level_checks++;
+    expect_phase_output(level, what);
     if (seen != level)
       report($sformatf("%s: level %s, expected %s", what, level_name(seen), level_name(level)));
     if (busy !== busy_expected)
@@ -133,11 +152,23 @@ module anctri_seq_tb;
   realtime fall_time;
 
   bit clock_running;
+  bit clock_hold;
+  bit hold_level;
+  bit clock_stopped;
 
+  // With clock_hold set, the clock stops at the next edge that leaves it
+  // at hold_level and runs on half a period after clock_hold clears.
   initial begin
     clk = 1'b0;
     wait (clock_running);
-    repeat (2 * CLOCK_LIMIT) #(HALF_PERIOD) clk = ~clk;
+    repeat (2 * CLOCK_LIMIT) begin
+      #(HALF_PERIOD) clk = ~clk;
+      if (clock_hold && clk == hold_level) begin
+        clock_stopped = 1'b1;
+        wait (!clock_hold);
+        clock_stopped = 1'b0;
+      end
+    end
     report($sformatf("run did not finish within %0d clock cycles", CLOCK_LIMIT));
     finish_run();
   end
@@ -222,6 +253,66 @@ module anctri_seq_tb;
   end
 
   // ======================================================================
+  // Channel output
+  // ======================================================================
+  // The output follows a command by the 5 ns of break-before-make and a
+  // path delay of about 3.6 ns, so each phase's level is judged 0.1 ns
+  // before the falling edge that asserts the next phase's command. A step
+  // has then had at least 6 ns, over five of its time constants, and a
+  // reset that lands 7 ns into a phase leaves its step 4.2 ns (1.5% of
+  // VDDH). The levels lie VDDH/2 apart, so 5% of VDDH keeps both margins.
+  // The pull-down delay must stay above 2.9 ns, because a reset 2 ns into
+  // a phase would otherwise move the output before the previous phase has
+  // been judged.
+  localparam realtime OUTPUT_LEAD      = 0.1;
+  localparam real     OUTPUT_TOLERANCE = 0.05;   // of VDDH
+
+  int    phase_output = NONE;
+  string phase_output_what;
+  int    ending_output;
+  string ending_output_what;
+  bit    phase_open;
+
+  function automatic real level_voltage(input int level);
+    case (level)
+      ZERO:             return 0.0;
+      MID_UP, MID_DOWN: return model.vmid_dc;
+      default:          return model.vddh;
+    endcase
+  endfunction
+
+  // The comparison is written so that a NaN output fails
+  task automatic check_output(input int level, input string what);
+    real expected  = level_voltage(level);
+    real tolerance = OUTPUT_TOLERANCE * model.vddh;
+    output_checks++;
+    if (!(out >= expected - tolerance && out <= expected + tolerance))
+      report($sformatf("%s: output %0.3f V, expected %s (%0.3f V)",
+                       what, out, level_name(level), expected));
+  endtask
+
+  // Level the output must hold at the end of the current phase
+  task automatic expect_phase_output(input int level, input string what);
+    phase_output      = level;
+    phase_output_what = what;
+  endtask
+
+  always @(posedge clk) begin
+    ending_output      = phase_output;
+    ending_output_what = phase_output_what;
+    phase_output       = NONE;
+    if (!phase_open) begin
+      phase_open = 1'b1;
+    end else begin
+      #(HALF_PERIOD - OUTPUT_LEAD);
+      if (ending_output == NONE)
+        report("phase ended with no expected output level");
+      else
+        check_output(ending_output, $sformatf("%s, end of phase", ending_output_what));
+    end
+  end
+
+  // ======================================================================
   // Unknown outputs
   // ======================================================================
   // Counting starts on the first falling edge after reset first goes low
@@ -285,7 +376,7 @@ module anctri_seq_tb;
       report($sformatf("%s: busy high for %0.3f ns, expected %0d cycles",
                        what, busy_fall_time - busy_rise_time, count));
     start = 1'b0;
-    phase_point();
+    idle_for(1, $sformatf("%s, START low", what));
   endtask
 
   // Continuous burst that sees START low at one phase. With bounce set,
@@ -312,7 +403,7 @@ module anctri_seq_tb;
       report($sformatf("%s: busy high for %0.3f ns, expected %0d cycles",
                        what, busy_fall_time - busy_rise_time, drop_cycle + 1));
     start = 1'b0;
-    phase_point();
+    idle_for(1, $sformatf("%s, START low", what));
   endtask
 
   // EN falls at one phase of the second cycle and the burst must stop at
@@ -356,6 +447,7 @@ module anctri_seq_tb;
     @(posedge clk);
     #(offset);
     rst_n = 1'b0;
+    expect_phase_output(ZERO, $sformatf("%s, reset", what));
     #(SETTLE);
     if (pu_cmd !== 1'b0 || swn_cmd !== 1'b0 || swp_cmd !== 1'b0)
       report($sformatf("%s: pu/swn/swp %b%b%b not withdrawn at reset", what, pu_cmd, swn_cmd, swp_cmd));
@@ -371,7 +463,7 @@ module anctri_seq_tb;
     rst_n = 1'b1;
     idle_for(CYCLE, $sformatf("%s, after release with START high", what));
     start = 1'b0;
-    phase_point();
+    idle_for(1, $sformatf("%s, START low", what));
   endtask
 
   // Reset with the clock stopped: from the reset edge on, every output is
@@ -387,10 +479,65 @@ module anctri_seq_tb;
                        pu_cmd, swn_cmd, swp_cmd, pd_cmd_n, busy));
   endtask
 
+  // The clock stops in phase hold_phase of the second cycle, low after the
+  // falling edge that asserts its command or high after the rising edge
+  // that withdraws the last one, and reset comes and goes while it is
+  // stopped.
+  task automatic run_stopped_reset(input int hold_phase, input bit hold_high, input string what);
+    int held_command;
+    int held_output;
+
+    burst = 4'd3;
+    dwell = 2'd1;
+    start = 1'b1;
+    for (int index = 0; index < CYCLE + hold_phase; index++) begin
+      phase_point();
+      expect_state(expected_level(index % CYCLE, 1), 1'b1,
+                   $sformatf("%s, phase %0d", what, index));
+      if (index == 0)
+        start = 1'b0;
+    end
+
+    hold_level = hold_high;
+    clock_hold = 1'b1;
+    wait (clock_stopped);
+    held_command = hold_high ? NONE : expected_level(hold_phase, 1);
+    held_output  = hold_high ? expected_level(hold_phase - 1, 1) : held_command;
+    #(STOP_WAIT);
+    if (observed_level() != held_command || busy !== 1'b1)
+      report($sformatf("%s: commands %b busy %b with the clock stopped, expected %s", what,
+                       commands(), busy, level_name(held_command)));
+    check_output(held_output, $sformatf("%s, clock stopped", what));
+
+    rst_n = 1'b0;
+    #(SETTLE);
+    expect_reset_state($sformatf("%s, reset", what));
+    #(STOP_WAIT);
+    expect_reset_state($sformatf("%s, reset held", what));
+    check_output(ZERO, $sformatf("%s, reset held", what));
+    rst_n = 1'b1;
+    #(STOP_WAIT);
+    expect_reset_state($sformatf("%s, reset released", what));
+    check_output(ZERO, $sformatf("%s, reset released", what));
+
+    expect_phase_output(ZERO, $sformatf("%s, clock restarting", what));
+    clock_hold = 1'b0;
+    idle_for(CYCLE, $sformatf("%s, after the clock restarts", what));
+  endtask
+
   // ======================================================================
   // Sequence
   // ======================================================================
   initial begin
+    // The parameter file holds a typical channel: VDDH 3.3 V, VMID 1.65 V,
+    // switch delays of 3.6 and 3.65 ns, pull-up and pull-down delays of
+    // 2.9 and 2.95 ns at code 0 with bit weights of 0.09, 0.18, 0.36 and
+    // 0.72 ns, and time constants of 0.9 to 1.1 ns. At code 8 the trimmed
+    // delays come to 3.62 and 3.67 ns, beside those of the switches. Each
+    // device turns off 1 ns after its command and leaves the output at its
+    // rail.
+    model.load("tests/cases/model_parameters.txt");
+
     // power-up with every input unknown and the clock stopped
     #23;
     rst_n = 1'b0;
@@ -406,6 +553,7 @@ module anctri_seq_tb;
     rst_n = 1'b1;
     #20;
     expect_reset_state("reset released with the clock stopped");
+    check_output(ZERO, "reset released with the clock stopped");
 
     // clock starts under a second reset
     rst_n = 1'b0;
@@ -443,7 +591,7 @@ module anctri_seq_tb;
     en = 1'b1;
     idle_for(2 * CYCLE, "EN high after the START edge");
     start = 1'b0;
-    phase_point();
+    idle_for(1, "EN high, START low");
 
     // EN falling in every level
     run_disable(1, 0, "EN low in VMID up");
@@ -463,6 +611,13 @@ module anctri_seq_tb;
     run_reset(9,    7.0, "reset in 0");
     run_reset(NONE, 2.0, "reset from idle");
 
+    // reset in every level with the clock stopped
+    run_stopped_reset(1, 1'b0, "stopped clock, reset in VMID up");
+    run_stopped_reset(3, 1'b0, "stopped clock, reset in VDDH");
+    run_stopped_reset(7, 1'b0, "stopped clock, reset in VMID down");
+    run_stopped_reset(9, 1'b0, "stopped clock, reset in 0");
+    run_stopped_reset(6, 1'b1, "stopped clock high, reset between VDDH and VMID down");
+
     // a fresh START edge after reset
     run_burst(1, 1, 1'b0, "first burst after reset");
 
@@ -470,6 +625,7 @@ module anctri_seq_tb;
   end
 
   task automatic finish_run();
+    $display("checked %0d command levels and %0d output levels", level_checks, output_checks);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from anctri.trim import neighbours, pick_best, search  # noqa: E402
+from anctri.trim import neighbours, pick_best, predict, search  # noqa: E402
 
 
 def in_every_order(results):
@@ -109,3 +109,16 @@ def test_search_raises_on_failed_run():
         search(lambda up, dn: math.nan)
     with pytest.raises(ValueError):
         search(Bowl((8, 8)), start=(8, 16))
+
+
+# ---------------------------------------------------------------- prediction
+
+def test_prediction_takes_the_code_sum_within_one_db():
+    valley = {(14, 12): -55.8, (11, 9): -55.5, (9, 7): -55.0, (10, 8): -53.0}
+    assert predict(valley) == (9, 7)
+    assert predict(dict(reversed(list(valley.items())))) == (9, 7)
+    assert pick_best(valley) == (14, 12)
+
+
+def test_prediction_keeps_a_clear_minimum():
+    assert predict({(12, 9): -61.2, (9, 7): -55.0, (8, 8): -46.0}) == (12, 9)

@@ -3,8 +3,8 @@
 * ======================================================================
 * The including deck sets vddd_on and t_clk (clock start) and t_rst,
 * which rails.spice sets for the benches that use it. The deck drives
-* START, BURST, DWELL and the trim pins itself or through
-* static_codes.spice.
+* START, BURST, DWELL and the trim pins itself or through start.spice
+* and static_codes.spice or stepped_codes.spice.
 
 .func bit(c,k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
 

@@ -1,25 +1,7 @@
 * ======================================================================
-* static_codes.spice  one START edge and static trim codes
+* static_codes.spice  static trim codes
 * ======================================================================
-* The including deck sets burst, dwell, code_up, code_dn and t_start.
-
-* ---------------------------------------------------------------- start
-Vstart start_src 0 PWL(0 0 {t_start} 0 {t_start+0.2n} {vdd*vddd_on})
-Rstart start_src START 50
-
-* ---------------------------------------------------------------- burst and dwell codes
-Vb0 b0_src 0 PWL(0 0 {t_rst} 0 {t_rst+0.2n} {vdd*vddd_on*bit(burst,0)})
-Vb1 b1_src 0 PWL(0 0 {t_rst} 0 {t_rst+0.2n} {vdd*vddd_on*bit(burst,1)})
-Vb2 b2_src 0 PWL(0 0 {t_rst} 0 {t_rst+0.2n} {vdd*vddd_on*bit(burst,2)})
-Vb3 b3_src 0 PWL(0 0 {t_rst} 0 {t_rst+0.2n} {vdd*vddd_on*bit(burst,3)})
-Vd0 d0_src 0 PWL(0 0 {t_rst} 0 {t_rst+0.2n} {vdd*vddd_on*bit(dwell,0)})
-Vd1 d1_src 0 PWL(0 0 {t_rst} 0 {t_rst+0.2n} {vdd*vddd_on*bit(dwell,1)})
-Rb0 b0_src BURST0 1k
-Rb1 b1_src BURST1 1k
-Rb2 b2_src BURST2 1k
-Rb3 b3_src BURST3 1k
-Rd0 d0_src DWELL0 1k
-Rd1 d1_src DWELL1 1k
+* The including deck sets code_up and code_dn.
 
 * ---------------------------------------------------------------- trim pins
 * Static pins, driven from the VDDL domain, so they follow its ramp.
