@@ -14,7 +14,7 @@ LAYOUT  := $(CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/anctri_channel.gds
 SIM     := $(BUILD)/signoff/anctri.sim
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout rtl model seq synth flow flow-png unit burst trim-step trim-drift crossed skewed mismatch sweep trim trim-idle power-down layout-png signoff pending test clean
+.PHONY: all netlist layout rtl model seq synth flow flow-png unit burst trim-step trim-drift crossed skewed mismatch sweep trim fault-model trim-idle power-down layout-png signoff pending test clean
 
 all: netlist layout rtl model
 
@@ -176,6 +176,12 @@ trim: netlist layout rtl model
 	$(PYTHON) scripts/record_trim.py doc/records/production_trim.txt doc/trim_histogram.png \
 	  $(BUILD)/records/trim_tt/spec/production $(BUILD)/records/trim_corners/spec/production
 	@cat doc/records/production_trim.txt
+
+# The model's figures at tt with and without the planted bank fault,
+# which sign-off catches on the trim_step rows.
+fault-model: netlist layout rtl model
+	@mkdir -p doc/records
+	bash scripts/fault_model.sh tests/faults/bank_bits.patch doc/records/fault_bank_bits_model.txt
 
 # Design review R15: the first turn-on edge after 10 us of idle against
 # the middle edges, on the delay cell's schematic and on its extraction.

@@ -299,26 +299,29 @@ def area_time(wave: Waveform, step: Step, points: int = 2001) -> float:
 
 
 def step_moments(wave: Waveform, step: Step, points: int = 2001,
-                 ends: float = 1e-9) -> tuple[float, float]:
+                 ends: float = 1e-9, lead: float = 2e-9) -> tuple[float, float]:
     """Mean and standard deviation of the step's slope taken as a density.
 
     An exponential step from t0 with time constant tau gives t0 + tau and
-    tau. The step is scaled between the output's own levels over the first
-    and last nanosecond of its window, because a plateau error of 0.1% at
-    the far end of the window already moves the spread by tens of ps.
+    tau. The window opens 2 ns ahead of the step's onset, after the kick
+    of the device that turned off before it, and the step is scaled
+    between the output's own levels over the first and last nanosecond of
+    the window, because a plateau error of 0.1% at the far end of the
+    window already moves the spread by tens of ps.
     """
-    before = wave.mean("out", step.start, step.start + ends)
+    start = step.start if step.onset is None else max(step.start, step.onset - lead)
+    before = wave.mean("out", start, start + ends)
     after = wave.mean("out", step.stop - ends, step.stop)
     if before == after:
         raise MeasureError(f"{wave.source}: step {step.name} of cycle {step.cycle + 1} has no swing")
-    grid = np.linspace(step.start, step.stop, points)
+    grid = np.linspace(start, step.stop, points)
     done = (np.interp(grid, wave.time, wave.out) - before) / (after - before)
-    done[grid < step.start + ends] = 0.0
+    done[grid < start + ends] = 0.0
     done[grid > step.stop - ends] = 1.0
 
     # moments by parts, about the window's start
-    offset = grid - step.start
-    span = step.stop - step.start
+    offset = grid - start
+    span = step.stop - start
 
     def integral(values):
         return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(offset)))
@@ -327,7 +330,7 @@ def step_moments(wave: Waveform, step: Step, points: int = 2001,
     variance = span ** 2 - 2 * integral(offset * done) - mean ** 2
     if not variance > 0:
         raise MeasureError(f"{wave.source}: step {step.name} of cycle {step.cycle + 1} has no spread")
-    return step.start + mean, math.sqrt(variance)
+    return start + mean, math.sqrt(variance)
 
 
 def cycle_good(row: list[Step], phase: float) -> bool:

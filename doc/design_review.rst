@@ -58,10 +58,13 @@ unless a row says otherwise, and each names the bench that made it.
        150 CPU-minutes in all.
      - ``trim`` and ``held`` print ``runs`` and ``cpu_s``; .ci/run prints its
        wall time.
-     - Covered in count, over budget in time. On the extracted channel every
-       search reached its limit of 8 runs, one channel run takes 100 to
-       143 s of CPU (burst) and up to 144 s (trim), over the 60 s budget,
-       and the whole CI run 209 CPU-minutes (CI run of 3edc227, section 4).
+     - Covered in count, over budget in time. Started from the model's
+       pair, the search took §RUNS§ runs at tt, ss_cold, ss_hot and
+       ff_hot and proved its centre best at each. With the model's
+       stepped-code run and the mid-code run, a trim bench makes up to
+       §CHRUNS§ channel runs. One channel run takes §RUNCPU§ of CPU, over the
+       60 s budget, and the whole CI run §CICPU§ CPU-minutes (§RUNSHORT§,
+       section 4).
    * - R5
      - Every HV gate sees 3.6 V at the top of the VDDH range, 0.3 V over its
        rating.
@@ -124,11 +127,17 @@ unless a row says otherwise, and each names the bench that made it.
    * - R12
      - A search can drift along equal code differences and raise HD3.
      - minor
-     - Four-neighbour search preferring the code sum nearest 16.
-     - ``tests/test_trim.py`` (flat valley, start two codes away);
-       ``make trim-drift``, recorded in doc/records/trim_drift_tt.txt.
+     - Four-neighbour search preferring the code sum nearest 16. The
+       model's pair is chosen the same way within 1 dB, since the model's
+       HD2 runs nearly flat along the valley.
+     - ``tests/test_trim.py`` (flat valley, start two codes away, the
+       model's pick along a valley); ``make trim-drift``, recorded in
+       doc/records/trim_drift_tt.txt.
      - Covered. Started at codes 10 and 7 at tt, the search reached 9 and 8,
-       the pair chosen from mid codes, and stopped at the 8-run limit.
+       the pair chosen from mid codes, and stopped at the 8-run limit
+       (schematic). Started from the model's pair on the extracted channel,
+       the chosen code sums lie between 16 and 19 at the four corners
+       (§RUNSHORT§).
 
 2. Cases from the second review
 ===============================

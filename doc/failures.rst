@@ -358,6 +358,32 @@ Each note gives what failed, its cause and its fix, in the order met.
     the name it expected. The writer now has its own order, and a test
     runs a written file through the model.
 
+7.4 Mid levels left where the switch let go
+    With steps that settled fully to their rails, the model read HD2 at
+    mid codes 2.9 dB under the extracted channel at ss_cold (-47.3 against
+    -44.4 dBc), although its delays and time constants matched the mid-code
+    burst within 15 ps. Each switch half conducts for only about 7 ns of
+    its 20 ns dwell at ss_cold, since its turn-on waits out the path
+    delay, so the PMOS half left the output 18 mV above VMID and the NMOS
+    half 7 mV below it, and the gates' turn-off kicks added a few mV more.
+    These plateau errors sit at twice the burst frequency. The model now
+    holds the output at each path's own level when its device turns off,
+    both read from the stepped-code run, and the error fell to 1.0 dB
+    (0.6 dB at tt).
+
+7.5 Turn-on delay over one phase
+    At ss_hot the SWN step's 50% point came 10.6 ns after its command, and
+    the fit, which looked for the command within one phase ahead of the
+    step, stopped. It now looks within half a period, which holds only the
+    one command edge of that path.
+
+7.6 Two steps out of order
+    The model stopped when a step was scheduled ahead of one already
+    waiting, which a sequencer with two commands asserted on one edge
+    gives, because the two paths have different delays. A stopped run is
+    no catch for a planted fault. Steps now go in time order, and those
+    after a new one are laid again from it.
+
 8. Sequencer flow
 =================
 

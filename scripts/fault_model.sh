@@ -35,14 +35,14 @@ wait
 figures() {
   local log=$1/spec/sweep/tt/command.log
   [ -f "$log" ] || fail "no command log at $log"
-  grep -E '^(hd2_before_dbc|model_[a-z0-9_]+) = ' "$log" | grep -v cpu_s
+  grep -E '^(hd2_before_dbc|predicted_(up|dn)|model_[a-z0-9_]+) = ' "$log" | grep -v cpu_s
 }
 clean=$(figures "$work/clean") || exit 1
 patched=$(figures "$work/patched") || exit 1
 [ -n "$clean" ] && [ -n "$patched" ] || fail "a run printed no model figures"
 
 {
-  echo "model figures of the stepped-code run at tt, extracted channel, without and with $patch_file, made by scripts/fault_model.sh"
+  echo "model figures of the stepped-code run at tt, extracted channel, without and with $patch_file, made by scripts/fault_model.sh on commit $(git rev-parse --short HEAD)"
   echo "figure without with"
   join <(sort <<< "$clean" | sed 's/ = / /') <(sort <<< "$patched" | sed 's/ = / /')
 } > "$record"

@@ -2,7 +2,6 @@
 # ======================================================================
 # record_sweep.py  model HD2 maps of make sweep, text and PNG
 # ======================================================================
-import re
 import sys
 from pathlib import Path
 
@@ -14,19 +13,11 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from anctri.model import ModelError, parse_pairs  # noqa: E402
+from anctri.records import figures  # noqa: E402
 
 ORDER   = ("tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
 FIGURES = ("hd2_before_dbc", "model_hd2_mid_dbc", "model_error_db", "predicted_up", "predicted_dn",
            "model_hd2_predicted_dbc")
-
-
-def figures(log: Path) -> dict[str, str]:
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match.group(1)] = match.group(2)
-    return found
 
 
 def corner_map(folder: Path) -> np.ndarray:
@@ -48,7 +39,7 @@ def main() -> int:
     lines = ["model HD2 over all 256 code pairs, parameters from the extracted channel's "
              "stepped-code run at each corner, made by make sweep",
              "rows are TRIM_UP 0 to 15, columns TRIM_DN 0 to 15, HD2 in dBc", ""]
-    maps, failed = {}, 0
+    maps, predicted, failed = {}, {}, 0
     for corner in ORDER:
         folder = bench / corner
         log = folder / "command.log"
@@ -63,6 +54,7 @@ def main() -> int:
             failed += 1
             lines.append(f"{corner}: no map ({error})")
             continue
+        predicted[corner] = (int(found["predicted_up"]), int(found["predicted_dn"]))
         lines.append(f"{corner}: " + " ".join(f"{name} = {found[name]}" for name in FIGURES))
         lines.append("      " + " ".join(f"{dn:6d}" for dn in range(16)))
         for up in range(16):
@@ -82,7 +74,7 @@ def main() -> int:
                 axis.text(0.5, 0.5, "no map", ha="center", transform=axis.transAxes)
                 continue
             image = axis.imshow(maps[corner], origin="lower", cmap="viridis_r", vmin=-70, vmax=-30)
-            up, dn = np.unravel_index(np.argmin(maps[corner]), maps[corner].shape)
+            up, dn = predicted[corner]
             axis.plot(dn, up, "w+", markersize=8)
         for axis in axes[1]:
             axis.set_xlabel("TRIM_DN")

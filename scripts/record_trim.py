@@ -11,18 +11,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from anctri.records import figures  # noqa: E402
+
 NAMES = ("hd2_before_dbc", "predicted_up", "predicted_dn", "code_up", "code_dn", "hd2_dbc",
          "runs", "channel_runs", "model_error_db")
 LIMIT = -40.0
-
-
-def figures(log: Path) -> dict[str, str]:
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match.group(1)] = match.group(2)
-    return found
+ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
 def reason(log: Path) -> str:
@@ -43,7 +39,8 @@ def runs(folders: list[Path]) -> list[tuple[str, str, Path]]:
             match = re.fullmatch(r"(\w+?)(?:_sample_(\d+))?", folder.name)
             if match:
                 found.append((match.group(1), match.group(2) or "nominal", folder))
-    return sorted(found, key=lambda run: (run[0], run[1] != "nominal", int(run[1]) if run[1].isdigit() else 0))
+    return sorted(found, key=lambda run: (ORDER.index(run[0]) if run[0] in ORDER else len(ORDER), run[0],
+                                          run[1] != "nominal", int(run[1]) if run[1].isdigit() else 0))
 
 
 def spread(values: list[float]) -> str:
@@ -73,13 +70,14 @@ def main() -> int:
     failed = 0
     for corner, seed, folder in runs(benches):
         found = figures(folder / "command.log") if (folder / "command.log").is_file() else {}
+        entry = table.setdefault(corner, {"before": [], "after": [], "runs": [], "failed": 0})
         if any(name not in found for name in NAMES):
             failed += 1
+            entry["failed"] += 1
             lines.append(f"{corner} {seed} failed: {reason(folder / 'command.log')}")
             continue
         lines.append(f"{corner} {seed} " + " ".join(found[name] for name in NAMES))
         if seed != "nominal":
-            entry = table.setdefault(corner, {"before": [], "after": [], "runs": []})
             entry["before"].append(float(found["hd2_before_dbc"]))
             entry["after"].append(float(found["hd2_dbc"]))
             entry["runs"].append(int(found["runs"]))
@@ -87,7 +85,7 @@ def main() -> int:
     lines.append("")
     for corner, entry in table.items():
         over = sum(value > LIMIT for value in entry["after"])
-        lines.append(f"{corner}: {len(entry['after'])} samples trimmed")
+        lines.append(f"{corner}: {len(entry['after'])} samples trimmed, {entry['failed']} failed")
         lines.append(f"  HD2 before trim (mid codes): {spread(entry['before'])}")
         lines.append(f"  HD2 after trim:              {spread(entry['after'])}, {over} above {LIMIT:.0f} dBc")
         lines.append(f"  search runs: {', '.join(str(count) for count in entry['runs'])}")
@@ -104,7 +102,7 @@ def main() -> int:
     axis.axvline(LIMIT, color="k", linestyle="--", linewidth=1)
     axis.set_xlabel("HD2 (dBc)")
     axis.set_ylabel("samples")
-    axis.set_title(", ".join(f"{corner} {len(entry['after'])}" for corner in table.items() and table)
+    axis.set_title(", ".join(f"{corner} {len(entry['after'])}" for corner, entry in table.items())
                    + " samples, seeds from 1", fontsize=9)
     axis.legend(fontsize=8)
     figure.savefig(picture, dpi=90)

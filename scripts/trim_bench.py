@@ -132,7 +132,7 @@ class Model:
             self.results = model.sweep(MODEL_BUILD, path, work)
             self.predicted = predict({pair: hd2 for pair, (hd2, _) in self.results.items()})
             model.agree(self.results, model.pairs(MODEL_BUILD, path, work, sorted({MID, self.predicted})))
-        except (WaveformError, model.ModelError) as error:
+        except (WaveformError, MeasureError, model.ModelError) as error:
             raise BenchError(f"model: {error}") from error
         self.cpu = child_cpu() - before
 
@@ -150,6 +150,7 @@ class Model:
             table = self.parameters.delay[path]
             found[f"model_{path}_delay_mid_ns"] = table[8] * 1e9
             found[f"model_{path}_span_ns"] = (table[15] - table[0]) * 1e9
+            found[f"model_{path}_step_min_ns"] = min(b - a for a, b in zip(table, table[1:])) * 1e9
         for path in ("swn", "swp"):
             found[f"model_{path}_delay_ns"] = self.parameters.delay[path] * 1e9
         for path in model.PATHS:

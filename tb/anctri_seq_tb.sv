@@ -426,20 +426,25 @@ module anctri_seq_tb;
     idle_for(CYCLE, $sformatf("%s, EN back high", what));
   endtask
 
+  // A 3-cycle 4-2-4-2 burst, checked phase by phase for its first phases
+  task automatic run_into(input int phases, input string what);
+    burst = 4'd3;
+    dwell = 2'd1;
+    start = 1'b1;
+    for (int index = 0; index < phases; index++) begin
+      phase_point();
+      expect_state(expected_level(index % CYCLE, 1), 1'b1,
+                   $sformatf("%s, phase %0d", what, index));
+      if (index == 0)
+        start = 1'b0;
+    end
+  endtask
+
   // Reset lands offset ns after the rising edge that opens phase
   // reset_phase of the second cycle, or in idle when reset_phase is NONE.
   task automatic run_reset(input int reset_phase, input realtime offset, input string what);
     if (reset_phase != NONE) begin
-      burst = 4'd3;
-      dwell = 2'd1;
-      start = 1'b1;
-      for (int index = 0; index < CYCLE + reset_phase; index++) begin
-        phase_point();
-        expect_state(expected_level(index % CYCLE, 1), 1'b1,
-                     $sformatf("%s, phase %0d", what, index));
-        if (index == 0)
-          start = 1'b0;
-      end
+      run_into(CYCLE + reset_phase, what);
     end else begin
       idle_for(2, $sformatf("%s, before reset", what));
     end
@@ -487,16 +492,7 @@ module anctri_seq_tb;
     int held_command;
     int held_output;
 
-    burst = 4'd3;
-    dwell = 2'd1;
-    start = 1'b1;
-    for (int index = 0; index < CYCLE + hold_phase; index++) begin
-      phase_point();
-      expect_state(expected_level(index % CYCLE, 1), 1'b1,
-                   $sformatf("%s, phase %0d", what, index));
-      if (index == 0)
-        start = 1'b0;
-    end
+    run_into(CYCLE + hold_phase, what);
 
     hold_level = hold_high;
     clock_hold = 1'b1;
