@@ -56,6 +56,17 @@ def test_falling_step_reads_as_rising():
     assert spread == pytest.approx(tau, abs=10e-12)
 
 
+def test_kick_ahead_of_the_step_is_left_out():
+    # the previous device's turn-off lifts the plateau 17 mV, 9 ns ahead
+    t0, tau = 20e-9, 1.0e-9
+    wave, step = one_step(lambda t: np.where(t > t0, 0.5 + 0.5017 * np.exp(-(t - t0) / tau),
+                                             np.where(t > t0 - 9e-9, 1.0017, 1.0)))
+    step.onset = t0
+    mean, spread = step_moments(wave, step)
+    assert mean == pytest.approx(t0 + tau, abs=5e-12)
+    assert spread == pytest.approx(tau, abs=10e-12)
+
+
 def test_flat_window_fails():
     wave, step = one_step(lambda t: np.zeros_like(t))
     with pytest.raises(MeasureError):
