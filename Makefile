@@ -126,6 +126,7 @@ crossed: netlist
 # Runs of the extracted channel too long for CI, from benches/records/
 # records.toml; each record is committed, failures too.
 RECORDS := benches/records/records.toml
+COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 SKEWED  := sf_cold sf_hot fs_cold fs_hot
 
 skewed: netlist layout rtl
@@ -157,7 +158,7 @@ sweep: netlist layout rtl model
 	@mkdir -p doc/records $(BUILD)/records
 	-signoff sim $(RECORDS) sweep --corner $(SWEEP_CORNERS) --out $(BUILD)/records/sweep \
 	  > $(BUILD)/records/sweep.log 2>&1
-	$(PYTHON) scripts/record_sweep.py $(BUILD)/records/sweep/spec/sweep doc/records/model_sweep.txt doc/model_sweep.png
+	$(PYTHON) scripts/record_sweep.py $(BUILD)/records/sweep/spec/sweep doc/records/model_sweep.txt doc/model_sweep.png $(COMMIT)
 	@head -20 doc/records/model_sweep.txt
 
 # Production trim: each fixed-seed mismatch sample, named by its seed,
@@ -173,7 +174,7 @@ trim: netlist layout rtl model
 	signoff sim $(RECORDS) production -j 3 --corner ss_cold,ff_hot --samples $(TRIM_SAMPLES_CORNERS) \
 	  --out $(BUILD)/records/trim_corners > $(BUILD)/records/trim_corners.log 2>&1 & \
 	wait
-	$(PYTHON) scripts/record_trim.py doc/records/production_trim.txt doc/trim_histogram.png \
+	$(PYTHON) scripts/record_trim.py $(COMMIT) doc/records/production_trim.txt doc/trim_histogram.png \
 	  $(BUILD)/records/trim_tt/spec/production $(BUILD)/records/trim_corners/spec/production
 	@cat doc/records/production_trim.txt
 

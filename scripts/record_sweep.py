@@ -32,12 +32,12 @@ def corner_map(folder: Path) -> np.ndarray:
 
 
 def main() -> int:
-    if len(sys.argv) != 4:
-        print("usage: record_sweep.py BENCH_FOLDER RECORD PNG", file=sys.stderr)
+    if len(sys.argv) != 5:
+        print("usage: record_sweep.py BENCH_FOLDER RECORD PNG COMMIT", file=sys.stderr)
         return 2
-    bench, record, picture = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    bench, record, picture, commit = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4]
     lines = ["model HD2 over all 256 code pairs, parameters from the extracted channel's "
-             "stepped-code run at each corner, made by make sweep",
+             f"stepped-code run at each corner, made by make sweep on commit {commit}",
              "rows are TRIM_UP 0 to 15, columns TRIM_DN 0 to 15, HD2 in dBc", ""]
     maps, predicted, failed = {}, {}, 0
     for corner in ORDER:

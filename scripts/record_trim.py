@@ -52,18 +52,18 @@ def spread(values: list[float]) -> str:
 
 
 def main() -> int:
-    if len(sys.argv) < 4:
-        print("usage: record_trim.py RECORD PNG BENCH_FOLDER...", file=sys.stderr)
+    if len(sys.argv) < 5:
+        print("usage: record_trim.py COMMIT RECORD PNG BENCH_FOLDER...", file=sys.stderr)
         return 2
-    record, picture = Path(sys.argv[1]), Path(sys.argv[2])
-    benches = [Path(name) for name in sys.argv[3:]]
+    commit, record, picture = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3])
+    benches = [Path(name) for name in sys.argv[4:]]
     missing = [str(bench) for bench in benches if not bench.is_dir()]
     if missing:
         print(f"record_trim: no bench folder {', '.join(missing)}", file=sys.stderr)
         return 1
 
     lines = ["production trim from the model's code pair on fixed-seed mismatch samples, "
-             "extracted channel, made by make trim",
+             f"extracted channel, made by make trim on commit {commit}",
              "seed is the sample's mismatch seed; nominal is the run without mismatch",
              "corner seed " + " ".join(NAMES)]
     table: dict[str, dict[str, list[float]]] = {}
