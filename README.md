@@ -96,27 +96,27 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone (�
 
 The specification's rows and the figures around them are listed in the table below.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
-|---|---|---|---|---|---|---|
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Source | Bench |
+|---|---|---|---|---|---|---|---|
 §TRIMROWS§
-| HD2 with codes chosen at 27 C (dBc) | | §H1§ | §H2§ | §H3§ | at most -40 (stretch) | held |
-| Good cycles of 8 at VDDH 3.0 and 3.6 V (and 3.3 V at tt) | 8/8/8 | 8/8 | 8/8 | 8/8 | exactly 8 | burst |
-| Clamp release from the start of the run (ns), VDDH 3.0 and 3.6 V; VDDL is up at 220 ns | 578/567 | 719/970 | 777/810 | 571/538 | before START at 1150 ns | burst |
-| Largest VGS of the switching HV devices (V), VDDH 3.6 V | 3.81 | 3.80 | 3.80 | 3.81 | | burst |
-| Net energy per cycle, 3-level over 2-level | 0.646 | | | | at most 0.65 | energy |
-| 3-level and 2-level energy per cycle (pJ) | 20.21, 31.27 | | | | | energy |
-| Analog power, continuous 3-level (uW) | 176 | | | | at most 350 | energy |
-| Largest step, TRIM_UP and TRIM_DN (ns) | 0.217, 0.230 | | | | at most 0.3 | trim_step |
-| Smallest signed step, TRIM_UP and TRIM_DN (ns) | 0.065, 0.067 | | | | at least 0.01 (own row) | trim_step |
-| Range about mid code, TRIM_UP and TRIM_DN (ns) | 0.703, 0.703 | | | | at least 0.6 | trim_step |
-| Highest OUT while VDDL ramps (V) | 3.9e-9 | 2.8e-9 | 1.9e-8 | 1.4e-7 | at most 0.1 | por |
-| Largest 1 us supply current while VDDL ramps (uA) | 2.41 | 2.17 | 1.73 | 2.98 | at most 10 | por |
-| Longest time two devices on different rails conduct together (ns) | 0 | 0 | 0 | 0 | 0 (own row) | overlap |
-| Idle current of the released channel (uA) | 0.51 | 0.44 | | 0.69 | at most 10 (own row) | idle |
-| Sequencer bench failures, unknown outputs | 0, 0 | | | | 0, 0 | seq |
-| Sequencer setup and hold slack, slow and fast corners, 5% derate (ns) | §SETUP§, §HOLD§ | | | | at least 0, 0 | flow |
-| Routing violations of the sequencer | §VIOL§ | | | | 0 | flow |
-| Channel area (um2), against the 62,500 um2 element | 11,352 | | | | at most 62,500 | layout |
+| HD2 with codes chosen at 27 C (dBc) | | §H1§ | §H2§ | §H3§ | at most -40 (stretch) | extracted | held |
+| Good cycles of 8 at VDDH 3.0 and 3.6 V (and 3.3 V at tt) | 8/8/8 | 8/8 | 8/8 | 8/8 | exactly 8 | extracted | burst |
+| Clamp release from the start of the run (ns), VDDH 3.0 and 3.6 V; VDDL is up at 220 ns | 578/567 | 719/970 | 777/810 | 571/538 | before START at 1150 ns | extracted | burst |
+| Largest VGS of the switching HV devices (V), VDDH 3.6 V | 3.81 | 3.80 | 3.80 | 3.81 | | extracted | burst |
+| Net energy per cycle, 3-level over 2-level | 0.646 | | | | at most 0.65 | extracted | energy |
+| 3-level and 2-level energy per cycle (pJ) | 20.21, 31.27 | | | | | extracted | energy |
+| Analog power, continuous 3-level (uW) | 176 | | | | at most 350 | extracted | energy |
+| Largest step, TRIM_UP and TRIM_DN (ns) | 0.217, 0.230 | | | | at most 0.3 | extracted | trim_step |
+| Smallest signed step, TRIM_UP and TRIM_DN (ns) | 0.065, 0.067 | | | | at least 0.01 (own row) | extracted | trim_step |
+| Range about mid code, TRIM_UP and TRIM_DN (ns) | 0.703, 0.703 | | | | at least 0.6 | extracted | trim_step |
+| Highest OUT while VDDL ramps (V) | 3.9e-9 | 2.8e-9 | 1.9e-8 | 1.4e-7 | at most 0.1 | extracted | por |
+| Largest 1 us supply current while VDDL ramps (uA) | 2.41 | 2.17 | 1.73 | 2.98 | at most 10 | extracted | por |
+| Longest time two devices on different rails conduct together (ns) | 0 | 0 | 0 | 0 | 0 (own row) | extracted | overlap |
+| Idle current of the released channel (uA) | 0.51 | 0.44 | | 0.69 | at most 10 (own row) | extracted | idle |
+| Sequencer bench failures, unknown outputs | 0, 0 | | | | 0, 0 | RTL | seq |
+| Sequencer setup and hold slack, slow and fast corners, 5% derate (ns) | §SETUP§, §HOLD§ | | | | at least 0, 0 | routed sequencer | flow |
+| Routing violations of the sequencer | §VIOL§ | | | | 0 | routed sequencer | flow |
+| Channel area (um2), against the 62,500 um2 element | 11,352 | | | | at most 62,500 | drawn layout | layout |
 
 An HD2 figure below about -55 dBc marks a null that the search found, and HD2 is read to about 0.5 dB near -50 dBc. At ss_cold the area-equivalent switch skew at the chosen codes is 0.19 ns, which the two banks cannot take out (design review R20), so HD2 stays near -46 dBc there.
 
