@@ -8,13 +8,14 @@ import numbers
 from dataclasses import dataclass
 from typing import Callable, Mapping
 
-CODE_MIN    = 0
-CODE_MAX    = 15
-CODE_SUM    = 16
-NEAR_DB     = 0.2
-PREDICT_DB  = 1.0
-NEAR_MARGIN = 1e-9
-MAX_RUNS    = 8
+CODE_MIN        = 0
+CODE_MAX        = 15
+CODE_SUM        = 16
+NEAR_DB         = 0.2
+NEAR_MARGIN     = 1e-9
+PREDICT_DB      = 1.0
+PREDICT_HD3_DBC = -40.0
+MAX_RUNS        = 8
 
 Pair = tuple[int, int]
 
@@ -47,14 +48,17 @@ def pick_best(results: Mapping[Pair, float], near: float = NEAR_DB) -> Pair:
     return min(group, key=lambda pair: (abs(sum(pair) - CODE_SUM), results[pair], pair))
 
 
-def predict(results: Mapping[Pair, float]) -> Pair:
-    """The model's pair: as pick_best, within 1 dB, the model's accuracy.
+def predict(results: Mapping[Pair, tuple[float, float]]) -> Pair:
+    """The model's pair from its (HD2, HD3) of each pair.
 
     The model's HD2 runs nearly flat along the valley of equal code
-    difference, where its own error decides the lowest pair, so the
-    code sum nearest 16 is taken over a wider group to keep HD3 low.
+    difference, where its own error decides the lowest pair, so the code
+    sum nearest 16 is taken within 1 dB, its accuracy. Far along the
+    valley the dwell error grows, so pairs whose HD3 lies within 10 dB of
+    the -30 dBc row are left out while any other remains.
     """
-    return pick_best(results, PREDICT_DB)
+    allowed = {pair: hd2 for pair, (hd2, hd3) in results.items() if hd3 <= PREDICT_HD3_DBC}
+    return pick_best(allowed or {pair: hd2 for pair, (hd2, _) in results.items()}, PREDICT_DB)
 
 
 # ---------------------------------------------------------------- search

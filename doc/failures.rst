@@ -384,6 +384,17 @@ Each note gives what failed, its cause and its fix, in the order met.
     no catch for a planted fault. Steps now go in time order, and those
     after a new one are laid again from it.
 
+7.7 HD3 given away by the model's pair
+    In the first production trim (make trim on commit 1d26661) the model
+    picked its pair by HD2 alone. On seed 19 at tt its deepest pair lay at
+    codes 3 and 1, far along the valley of equal code difference, and the
+    search kept it: HD2 -58.5 dBc, but HD3 -31.7 dBc, 1.7 dB inside the
+    -30 dBc row; seed 6 went to codes 5 and 2 with HD3 -36.3 dBc. The
+    model's own HD3 at those pairs was -31.9 and -36.1 dBc. The model's
+    pick now leaves out pairs whose model HD3 lies within 10 dB of the
+    row, which moves seeds 19 and 6 to codes 10, 7 and 13, 8 and leaves the
+    pick of every other sample and corner as it was.
+
 8. Sequencer flow
 =================
 

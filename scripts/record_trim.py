@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anctri.records import figures  # noqa: E402
 
 NAMES = ("hd2_before_dbc", "predicted_up", "predicted_dn", "code_up", "code_dn", "hd2_dbc",
-         "runs", "channel_runs", "model_error_db")
+         "hd3_dbc", "runs", "channel_runs", "model_error_db")
 LIMIT = -40.0
 ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
@@ -70,7 +70,7 @@ def main() -> int:
     failed = 0
     for corner, seed, folder in runs(benches):
         found = figures(folder / "command.log") if (folder / "command.log").is_file() else {}
-        entry = table.setdefault(corner, {"before": [], "after": [], "runs": [], "failed": 0})
+        entry = table.setdefault(corner, {"before": [], "after": [], "hd3": [], "runs": [], "failed": 0})
         if any(name not in found for name in NAMES):
             failed += 1
             entry["failed"] += 1
@@ -80,6 +80,7 @@ def main() -> int:
         if seed != "nominal":
             entry["before"].append(float(found["hd2_before_dbc"]))
             entry["after"].append(float(found["hd2_dbc"]))
+            entry["hd3"].append(float(found["hd3_dbc"]))
             entry["runs"].append(int(found["runs"]))
 
     lines.append("")
@@ -88,6 +89,7 @@ def main() -> int:
         lines.append(f"{corner}: {len(entry['after'])} samples trimmed, {entry['failed']} failed")
         lines.append(f"  HD2 before trim (mid codes): {spread(entry['before'])}")
         lines.append(f"  HD2 after trim:              {spread(entry['after'])}, {over} above {LIMIT:.0f} dBc")
+        lines.append(f"  HD3 after trim:              worst {max(entry['hd3']):.1f} dBc")
         lines.append(f"  search runs: {', '.join(str(count) for count in entry['runs'])}")
     lines.append(f"{failed} runs failed")
     record.write_text("\n".join(lines) + "\n")

@@ -130,7 +130,7 @@ class Model:
             work.mkdir(parents=True, exist_ok=True)
             path = self.parameters.write(work / "parameters.txt")
             self.results = model.sweep(MODEL_BUILD, path, work)
-            self.predicted = predict({pair: hd2 for pair, (hd2, _) in self.results.items()})
+            self.predicted = predict(self.results)
             model.agree(self.results, model.pairs(MODEL_BUILD, path, work, sorted({MID, self.predicted})))
         except (WaveformError, MeasureError, model.ModelError) as error:
             raise BenchError(f"model: {error}") from error

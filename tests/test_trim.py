@@ -114,11 +114,23 @@ def test_search_raises_on_failed_run():
 # ---------------------------------------------------------------- prediction
 
 def test_prediction_takes_the_code_sum_within_one_db():
-    valley = {(14, 12): -55.8, (11, 9): -55.5, (9, 7): -55.0, (10, 8): -53.0}
+    valley = {(14, 12): (-55.8, -45.0), (11, 9): (-55.5, -45.0), (9, 7): (-55.0, -45.0),
+              (10, 8): (-53.0, -45.0)}
     assert predict(valley) == (9, 7)
     assert predict(dict(reversed(list(valley.items())))) == (9, 7)
-    assert pick_best(valley) == (14, 12)
+    assert pick_best({pair: hd2 for pair, (hd2, _) in valley.items()}) == (14, 12)
 
 
 def test_prediction_keeps_a_clear_minimum():
-    assert predict({(12, 9): -61.2, (9, 7): -55.0, (8, 8): -46.0}) == (12, 9)
+    assert predict({(12, 9): (-61.2, -45.0), (9, 7): (-55.0, -45.0), (8, 8): (-46.0, -45.0)}) == (12, 9)
+
+
+def test_prediction_leaves_out_pairs_near_the_hd3_row():
+    # the deepest pair lies far along the valley with HD3 1.9 dB inside the row
+    far = {(3, 1): (-79.9, -31.9), (10, 7): (-78.4, -54.5), (8, 8): (-50.0, -45.0)}
+    assert predict(far) == (10, 7)
+    assert predict(dict(reversed(list(far.items())))) == (10, 7)
+
+
+def test_prediction_falls_back_when_every_pair_is_near_the_row():
+    assert predict({(3, 1): (-60.0, -35.0), (8, 8): (-50.0, -38.0)}) == (3, 1)
