@@ -59,11 +59,11 @@ unless a row says otherwise, and each names the bench that made it.
      - ``trim`` and ``held`` print ``runs`` and ``cpu_s``; .ci/run prints its
        wall time.
      - Covered in count, over budget in time. Started from the model's
-       pair, the search took §RUNS§ runs at tt, ss_cold, ss_hot and
+       pair, the search took 5, 5, 5 and 8 runs at tt, ss_cold, ss_hot and
        ff_hot and proved its centre best at each. With the model's
        stepped-code run and the mid-code run, a trim bench makes up to
-       §CHRUNS§ channel runs. One channel run takes §RUNCPU§ of CPU, over the
-       60 s budget, and the whole CI run §CICPU§ CPU-minutes (§RUNSHORT§,
+       10 channel runs. One channel run takes 75 to 99 s (burst) and up to 110 s (trim) of CPU, over the
+       60 s budget, and the whole CI run 157 CPU-minutes (CI run of 6375768,
        section 4).
    * - R5
      - Every HV gate sees 3.6 V at the top of the VDDH range, 0.3 V over its
@@ -136,8 +136,8 @@ unless a row says otherwise, and each names the bench that made it.
      - Covered. Started at codes 10 and 7 at tt, the search reached 9 and 8,
        the pair chosen from mid codes, and stopped at the 8-run limit
        (schematic). Started from the model's pair on the extracted channel,
-       the chosen code sums lie between 16 and 19 at the four corners
-       (§RUNSHORT§).
+       the chosen code sums lie between 15 and 17 at the four corners
+       (CI run of 6375768).
 
 2. Cases from the second review
 ===============================
@@ -299,7 +299,7 @@ keys, with the figure and the bench that made it, and are listed below.
      - Bench
    * - Energy ratio, extracted channel, tt
      - at most 0.63
-     - 0.646
+     - 0.646 (CI run of 6375768)
      - ``energy``
    * - X, PU and PD paths with level shifters, tt
      - at most 1.5 pJ per cycle
@@ -315,11 +315,11 @@ keys, with the figure and the bench that made it, and are listed below.
      - extraction of the drawn trim_delay
    * - One 8-cycle channel run, one core
      - at most 60 s, extracted
-     - 100 to 143 s (burst), up to 144 s (trim)
+     - 75 to 99 s (burst), up to 110 s (trim)
      - ``burst`` (``cpu_s``), ``trim`` (``run_cpu_max_s``)
    * - Whole CI run
      - at most 150 CPU-minutes
-     - 209 CPU-minutes, 2,147 s of wall time (CI run of 3edc227)
+     - 157 CPU-minutes, 1,758 s of wall time (CI run of 6375768)
      - .ci/run (``times``)
 
 The run time of a channel run was read with several runs sharing the

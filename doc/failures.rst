@@ -392,8 +392,10 @@ Each note gives what failed, its cause and its fix, in the order met.
     -30 dBc row; seed 6 went to codes 5 and 2 with HD3 -36.3 dBc. The
     model's own HD3 at those pairs was -31.9 and -36.1 dBc. The model's
     pick now leaves out pairs whose model HD3 lies within 10 dB of the
-    row, which moves seeds 19 and 6 to codes 10, 7 and 13, 8 and leaves the
-    pick of every other sample and corner as it was.
+    row. Run again on the model's sweeps of that production trim, this
+    moves the start of seeds 19, 6 and 10 at tt to codes 10, 7 and 13, 8
+    and 10, 8, and of seed 3 at ss_cold from 8, 8 to 8, 9, and leaves the
+    other 26 samples and the eight corners of make sweep as they were.
 
 8. Sequencer flow
 =================

@@ -76,7 +76,7 @@ The channel is specified over the conditions below.
 
 The sign-off corners are tt (27 C, VDDL 1.2 V, VDDH 3.3 V), ss_cold (-20 C, 1.08 V, 3.0 V), ss_hot (85 C, 1.08 V, 3.0 V) and ff_hot (85 C, 1.32 V, 3.6 V), with the kit's worst-case passives at the slow corners and best-case at the fast one. The 8-cycle burst also runs at VDDH 3.0 and 3.6 V at every corner.
 
-The kit rates its HV gates at 3.3 V. At VDDH 3.6 V every HV gate sees up to 3.6 V, 0.3 V over the rating, and the largest |VGS| of the switching HV devices in the burst bench is 3.81 V at tt and ff_hot and 3.80 V at ss_cold and ss_hot (extracted, §RUN§). The specification's range is kept, and every device that sees VDDH is drawn at the rated length (0.6 um NMOS, 0.5 um PMOS).
+The kit rates its HV gates at 3.3 V. At VDDH 3.6 V every HV gate sees up to 3.6 V, 0.3 V over the rating, and the largest |VGS| of the switching HV devices in the burst bench is 3.81 V at tt and ff_hot and 3.80 V at ss_cold and ss_hot (extracted, the CI run of 6375768). The specification's range is kept, and every device that sees VDDH is drawn at the rated length (0.6 um NMOS, 0.5 um PMOS).
 
 ## 4. Operation
 
@@ -92,14 +92,24 @@ VMID must follow VDDH/2 when the supplies go down, and must never stand more tha
 
 ## 6. Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone (§RUN§), on the extracted channel (capacitance only), at the corner given and from the bench named in the last column, unless a row names the schematic or another run. Every row of the specification is met. The -46 dBc stretch of HD2 is missed at ss_cold by §MISS§ dB.
+Every figure in this section comes from one run of `.ci/run` on a clean clone (the CI run of 6375768), on the extracted channel (capacitance only), at the corner given and from the bench named in the last column, unless a row names the schematic or another run. Every row of the specification is met. The -46 dBc stretch of HD2 is missed at ss_cold by 0.19 dB.
 
 The specification's rows and the figures around them are listed in the table below.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-§TRIMROWS§
-| HD2 with codes chosen at 27 C (dBc) | | §H1§ | §H2§ | §H3§ | at most -40 (stretch) | extracted | held |
+| HD2 before trim, mid codes (dBc) | -46.6 | -44.4 | -44.0 | -43.1 |  | extracted | trim |
+| HD2 after trim (dBc) | -63.6 | -45.8 | -58.2 | -56.7 | at most -40 (stretch -46) | extracted | trim |
+| HD2 after trim, 3 fixed-seed mismatch samples at tt (dBc) | -57.3, -70.0, -52.9 |  |  |  | at most -40 | extracted | trim |
+| Model HD2 at mid codes (dBc) | -46.0 | -45.5 | -43.6 | -43.2 |  | model | trim |
+| Model against extracted HD2 at mid codes (dB) | 0.63 | 1.09 | 0.34 | 0.09 | at most 2 | model, extracted | trim |
+| Model's pair, TRIM_UP and TRIM_DN | 9, 6 | 9, 8 | 9, 7 | 10, 5 |  | model | trim |
+| Chosen codes TRIM_UP, TRIM_DN | 9, 6 | 9, 8 | 9, 7 | 10, 6 |  | extracted | trim |
+| HD3 at the chosen codes (dBc) | -47.9 | -45.4 | -42.3 | -64.3 | at most -30 | extracted | trim |
+| Worst 10-90% time (ns) | 2.53 | 3.04 | 3.86 | 2.47 | at most 8 | extracted | trim |
+| Dsw, area-equivalent switch skew and Dpn at the chosen codes (ns) | 0.000, -0.026, 0.067 | 0.100, 0.192, 0.185 | 0.064, -0.002, 0.137 | -0.029, -0.150, 0.000 |  | extracted | trim |
+| Search runs, channel runs | 5, 7 | 5, 6 | 5, 7 | 8, 10 | at most 8 search runs | extracted | trim |
+| HD2 with codes chosen at 27 C (dBc) | | -45.3 | -58.2 | -56.7 | at most -40 (stretch) | extracted | held |
 | Good cycles of 8 at VDDH 3.0 and 3.6 V (and 3.3 V at tt) | 8/8/8 | 8/8 | 8/8 | 8/8 | exactly 8 | extracted | burst |
 | Clamp release from the start of the run (ns), VDDH 3.0 and 3.6 V; VDDL is up at 220 ns | 578/567 | 719/970 | 777/810 | 571/538 | before START at 1150 ns | extracted | burst |
 | Largest VGS of the switching HV devices (V), VDDH 3.6 V | 3.81 | 3.80 | 3.80 | 3.81 | | extracted | burst |
@@ -114,11 +124,13 @@ The specification's rows and the figures around them are listed in the table bel
 | Longest time two devices on different rails conduct together (ns) | 0 | 0 | 0 | 0 | 0 (own row) | extracted | overlap |
 | Idle current of the released channel (uA) | 0.51 | 0.44 | | 0.69 | at most 10 (own row) | extracted | idle |
 | Sequencer bench failures, unknown outputs | 0, 0 | | | | 0, 0 | RTL | seq |
-| Sequencer setup and hold slack, slow and fast corners, 5% derate (ns) | §SETUP§, §HOLD§ | | | | at least 0, 0 | routed sequencer | flow |
-| Routing violations of the sequencer | §VIOL§ | | | | 0 | routed sequencer | flow |
+| Sequencer setup and hold slack, slow and fast corners, 5% derate (ns) | 1.67, 0.136 | | | | at least 0, 0 | routed sequencer | flow |
+| Routing violations of the sequencer | 0 | | | | 0 | routed sequencer | flow |
 | Channel area (um2), against the 62,500 um2 element | 11,352 | | | | at most 62,500 | drawn layout | layout |
 
-An HD2 figure below about -55 dBc marks a null that the search found, and HD2 is read to about 0.5 dB near -50 dBc. At ss_cold the area-equivalent switch skew at the chosen codes is 0.19 ns, which the two banks cannot take out (design review R20), so HD2 stays near -46 dBc there.
+An HD2 figure below about -55 dBc marks a null that the search found, and HD2 is read to about 0.5 dB near -50 dBc. Sign-off's report calls these rows met "on the schematic", because the six leaf cells are listed as schematics in its library. The channel that holds them is the flat extraction of the drawn layout, whose netlist in every run begins "anctri_channel, extracted by Magic", so the leaves' schematics are not simulated. At ss_cold the area-equivalent switch skew at the chosen codes is 0.19 ns, which the two banks cannot take out (design review R20), so HD2 stays near -46 dBc there.
+
+The whole CI run took 1,758 s of wall time and 157 CPU-minutes (.ci/run's own count), against the plan's budget of 150 CPU-minutes, which stands in signoff/pending. One 8-cycle channel run took 75 to 99 s of CPU in the burst bench and at most 110 s in the trim bench.
 
 The project's own configurations gave the figures below in the same run. The clamp and crossed figures come from the leaf schematics.
 
@@ -131,7 +143,7 @@ The project's own configurations gave the figures below in the same run. The cla
 | Level-shifter delay at VDDL 0.94 V, sf_hot / fs_hot (ns, schematic) | 0.70 / 0.47 | at most 2 | anctri_crossed, shifter |
 | Smallest signed trim step, VDDD 0.24 V under / over VDDL (ns, schematic) | 0.133 / 0.167 | at least 0.01 | anctri_crossed, delay |
 
-The burst at tt is shown below (burst bench of §RUNSHORT§, extracted channel, drawn by scripts/plot_burst.py). `make burst` draws it again.
+The burst at tt is shown below (burst bench of the CI run of 6375768, extracted channel, drawn by scripts/plot_burst.py). `make burst` draws it again.
 
 ![8-cycle burst at tt](doc/burst_tt.png)
 
@@ -139,17 +151,23 @@ The power and energy figures are those of the energy bench in the table above: 1
 
 ## 7. Trim
 
-Each trimmed edge moves with its bank code as below (trim_step bench of §RUNSHORT§, extracted channel, tt). The steps are uneven because the timing node's delay grows less than in proportion to its load, and every step is positive. `make trim-step` draws it again.
+Each trimmed edge moves with its bank code as below (trim_step bench of the CI run of 6375768, extracted channel, tt). The steps are uneven because the timing node's delay grows less than in proportion to its load, and every step is positive. `make trim-step` draws it again.
 
 ![trim step at tt](doc/trim_step_tt.png)
 
-The trim bench is production trim on one channel. It first makes the model's stepped-code run of the extracted channel and sweeps the model over all 256 code pairs (section 8). The model's pair is the one with the lowest HD2 or, within 1 dB of it, the pair whose code sum is nearest 16, which keeps the dwell error and HD3 low along the valley of equal code difference where the model's HD2 is nearly flat. The bench then measures HD2 at mid codes, which is the figure before trim, and searches from the model's pair on the extracted channel: it measures the pair and its four neighbours, moves to the best, preferring within 0.2 dB the code sum nearest 16, and repeats until the centre is best, with at most 8 channel runs. In the CI run the search took §RUNS§ runs at tt, ss_cold, ss_hot and ff_hot, and proved its centre best at every corner.
+The trim bench is production trim on one channel. It first makes the model's stepped-code run of the extracted channel and sweeps the model over all 256 code pairs (section 8). The model's pair is the one with the lowest HD2 or, within 1 dB of it, the pair whose code sum is nearest 16, which keeps the dwell error and HD3 low along the valley of equal code difference where the model's HD2 is nearly flat. Pairs whose model HD3 lies within 10 dB of the -30 dBc row are left out of the choice while any other remains. The bench then measures HD2 at mid codes, which is the figure before trim, and searches from the model's pair on the extracted channel: it measures the pair and its four neighbours, moves to the best, preferring within 0.2 dB the code sum nearest 16, and repeats until the centre is best, with at most 8 channel runs. In the CI run the search took 5, 5, 5 and 8 runs at tt, ss_cold, ss_hot and ff_hot, and proved its centre best at every corner.
 
-Production trim of fixed-seed mismatch samples is `make trim` (doc/records/production_trim.txt, extracted channel, made on commit §TRIMCOMMIT§). Each sample is named by its mismatch seed, and seeds 1 to 20 at tt are the samples of `make mismatch`. The spread before and after trim is given below, failures included.
+Production trim of fixed-seed mismatch samples is `make trim` (doc/records/production_trim.txt, extracted channel, made on commit 1d26661). Each sample is named by its mismatch seed, and seeds 1 to 20 at tt are the samples of `make mismatch`, whose HD2 before trim it repeats to the last digit. The spread before and after trim is given below, failures included. The search runs are given as the number of runs with the count of samples in parentheses.
 
-§TRIMTABLE§
+| Corner | Samples (seeds) | HD2 before trim, mid codes: mean, sigma, range (dBc) | HD2 after trim: mean, sigma, range (dBc) | Worst HD3 after trim (dBc) | Worst model error (dB) | Failed | Search runs |
+|---|---|---|---|---|---|---|---|
+| tt | 20 (1 to 20) | -45.9, 2.3, -50.7 to -42.6 | -61.6, 7.2, -83.6 to -52.5 | -31.7 | 1.03 | 0 | 5 (18), 8 (2) |
+| ss_cold | 5 (1 to 5) | -43.6, 1.8, -45.6 to -41.4 | -45.5, 2.7, -49.3 to -42.2 | -38.1 | 2.13 | 0 | 5 (3), 8 (2) |
+| ff_hot | 5 (1 to 5) | -43.6, 2.3, -47.2 to -41.5 | -61.0, 7.8, -74.2 to -54.7 | -53.0 | 0.45 | 0 | 5 (5) |
 
 ![HD2 before and after production trim](doc/trim_histogram.png)
+
+The record was made before the model's pick left out pairs near the HD3 row. Seed 19 at tt then started and stayed at codes 3, 1, with HD3 -31.7 dBc, and seed 6 at codes 5, 2, with -36.3 dBc (doc/failures.rst 7.7). With the pick of this version, seeds 6, 10 and 19 at tt and seed 3 at ss_cold start from other pairs, and the other 26 samples from the same ones. The model's error at mid codes stayed within 2 dB on 29 of the 30 samples and reached 2.13 dB on seed 4 at ss_cold.
 
 ## 8. Channel model
 
@@ -170,13 +188,27 @@ The parameters come from one run of the extracted channel that the trim bench ma
 | Held offset | Level over the last 2 ns of the plateau less its rail |
 | VDDH, VMID | Mean over the four middle cycles |
 
-The model agrees with the extracted channel on HD2 at mid codes before trim, the specification's row, as below (trim bench, §RUNSHORT§). The model's HD2 runs in Verilator for the sweep over 256 pairs, about 300 times faster than Icarus, and in Icarus for mid codes and the predicted pair. The two must agree within 0.01 dB, or the bench fails.
+The model agrees with the extracted channel on HD2 at mid codes before trim, the specification's row, as below (trim bench, the CI run of 6375768). The model's HD2 runs in Verilator for the sweep over 256 pairs, about 300 times faster than Icarus, and in Icarus for mid codes and the predicted pair. The two must agree within 0.01 dB, or the bench fails.
 
-§MODELTABLE§
+| Corner | Extracted HD2, mid codes (dBc) | Model HD2, mid codes (dBc) | Difference (dB) | Model's pair | Model HD2 there (dBc) |
+|---|---|---|---|---|---|
+| tt | -46.6 | -46.0 | 0.63 | 9, 6 | -61.6 |
+| ss_cold | -44.4 | -45.5 | 1.09 | 9, 8 | -47.6 |
+| ss_hot | -44.0 | -43.6 | 0.34 | 9, 7 | -58.9 |
+| ff_hot | -43.1 | -43.2 | 0.09 | 10, 5 | -57.6 |
 
-The sweep over all 256 pairs at the four locked corners and at sf and fs is `make sweep` (doc/records/model_sweep.txt, model with parameters from the extracted channel, made on commit §SWEEPCOMMIT§). It is shown below, each corner's predicted pair marked.
+The sweep over all 256 pairs at the four locked corners and at sf and fs is `make sweep` (doc/records/model_sweep.txt, model with parameters from the extracted channel, made on commit 1d26661). It is shown below, each corner's predicted pair marked.
 
-§SWEEPTABLE§
+| Corner | Extracted HD2, mid codes (dBc) | Model HD2, mid codes (dBc) | Difference (dB) | Model's pair | Model HD2 there (dBc) |
+|---|---|---|---|---|---|
+| tt | -46.6 | -46.0 | 0.63 | 9, 6 | -61.6 |
+| ss_cold | -44.4 | -45.5 | 1.09 | 9, 8 | -47.6 |
+| ss_hot | -44.0 | -43.6 | 0.34 | 9, 7 | -58.9 |
+| ff_hot | -43.1 | -43.2 | 0.09 | 10, 5 | -57.6 |
+| sf_cold | -46.1 | -45.8 | 0.32 | 9, 6 | -63.7 |
+| sf_hot | -40.3 | -39.9 | 0.36 | 10, 6 | -50.8 |
+| fs_cold | -48.9 | -49.3 | 0.43 | 8, 8 | -49.3 |
+| fs_hot | -45.9 | -46.2 | 0.25 | 9, 7 | -54.0 |
 
 ![model HD2 over the code pairs](doc/model_sweep.png)
 
@@ -184,13 +216,13 @@ The sweep over all 256 pairs at the four locked corners and at sf and fs is `mak
 
 The sequencer `anctri_seq` (rtl/anctri_seq.sv) holds the burst count and the dwell and decodes its level into the four one-hot commands with break-before-make from both clock edges. Its testbench (tb/anctri_seq_tb.sv, in Icarus) drives the model with it and checks the commands and the model's output level at the end of every phase for every DWELL code, bursts of 1, 2, 8 and 15 cycles, continuous mode, EN low in every level, START during a burst, and reset in every level with the clock running and with it stopped. It makes 1,966 checks of the commands and 1,995 of the output, and a reset test counts unknown outputs from the reset edge.
 
-The sequencer goes through the kit's stock OpenROAD flow by one script (scripts/flow_bench.sh, flow/), at 100 MHz with the slow and fast Liberty corners and a 5% derate. The routed design is timed once at each corner with its extracted parasitics. Its figures are listed below (flow bench, §RUNSHORT§).
+The sequencer goes through the kit's stock OpenROAD flow by one script (scripts/flow_bench.sh, flow/), at 100 MHz with the slow and fast Liberty corners and a 5% derate. The routed design is timed once at each corner with its extracted parasitics. Its figures are listed below (flow bench, the CI run of 6375768).
 
 | Figure | Slow corner | Fast corner | Limit |
 |---|---|---|---|
-| Worst setup slack (ns) | §SSLOW§ | §SFAST§ | at least 0 |
-| Worst hold slack (ns) | §HSLOW§ | §HFAST§ | at least 0 |
-| Routing, antenna and unrouted violations | §VIOL§ | | 0 |
+| Worst setup slack (ns) | 1.670 | 2.328 | at least 0 |
+| Worst hold slack (ns) | 0.392 | 0.136 | at least 0 |
+| Routing, antenna and unrouted violations | 0 | | 0 |
 
 The worst setup path runs from the falling-edge level register to PD_CMD_N, because a command asserted on the falling edge has half a period less the 2 ns output budget. The design holds 173 cells (22 flip-flops) in a core of about 80 um x 80 um, and the flow takes about 110 CPU-seconds. The routed sequencer is shown below (`make flow-png`).
 
@@ -198,7 +230,7 @@ The worst setup path runs from the falling-edge level register to PD_CMD_N, beca
 
 ## 10. Layout
 
-The channel is drawn in Magic from one Tcl script a leaf and one for the channel (layout/), built by `make layout`. It is 119.5 um x 95.0 um, 11,352 um2 (anctri_channel configuration, §RUNSHORT§), or 18% of the 62,500 um2 of the 250 um x 250 um element, and sits within the plan's 120 um x 120 um. The picture below comes from `make layout-png`. The four command paths are tiles of 24 um side by side, PU, SWN, SWP and PD from the left, each a delay cell (bottom), a level shifter and a gate driver. The output stage lies across their top with OUT and VMID on wide Metal3 between its PMOS and NMOS rows, and the clamp stands at the right. Each trim bank is an array of identical 1.5 um cap_cmim units in which each bit's units are spread about the centre, within a ring of dummy units, and the four delay cells are one drawn cell in one orientation. The switch halves are placed as mirror images about the centre line of the output stage. Their drivers are not mirror images: the SWN driver drives an NMOS and the SWP driver a PMOS, so they are two different cells.
+The channel is drawn in Magic from one Tcl script a leaf and one for the channel (layout/), built by `make layout`. It is 119.5 um x 95.0 um, 11,352 um2 (anctri_channel configuration, the CI run of 6375768), or 18% of the 62,500 um2 of the 250 um x 250 um element, and sits within the plan's 120 um x 120 um. The picture below comes from `make layout-png`. The four command paths are tiles of 24 um side by side, PU, SWN, SWP and PD from the left, each a delay cell (bottom), a level shifter and a gate driver. The output stage lies across their top with OUT and VMID on wide Metal3 between its PMOS and NMOS rows, and the clamp stands at the right. Each trim bank is an array of identical 1.5 um cap_cmim units in which each bit's units are spread about the centre, within a ring of dummy units, and the four delay cells are one drawn cell in one orientation. The switch halves are placed as mirror images about the centre line of the output stage. Their drivers are not mirror images: the SWN driver drives an NMOS and the SWP driver a PMOS, so they are two different cells.
 
 ![drawn channel](doc/layout.png)
 
@@ -268,13 +300,13 @@ The benches are listed in the table below. The channel benches start with every 
 
 A device conducts in the overlap bench when its gate drive exceeds the constant-current threshold (100 nA x W/L) of a replica of its own kind in the bench. HD2 and HD3 are single-bin DFTs over the four middle cycles of the 8-cycle burst (anctri/measure.py), which also prints the area-equivalent switch skew beside Dsw and counts pulses after the burst apart. The measurement, the step moments, the model's fit and the model itself have tests of known answer in tests/ (a step of known delay and time constant, a known skew against the phasor formula, held mid levels against their Fourier series, garbled input that must fail). The block benches in benches/blocks/ run one leaf cell, loaded by its next stage, at one corner with `scripts/block_run.sh DECK CORNER [VDDH]` (with `EXTRACTED=1`, on the leaves' extraction instead of their schematics), or under sign-off in the block and crossed configurations.
 
-Each planted fault is a patch that sign-off applies to a copy of the project, whose first lines say that it is a deliberate test bug. They are listed below.
+Each planted fault is a patch that sign-off applies to a copy of the project, whose first lines say that it is a deliberate test bug. They are listed below, with what caught each in the CI run of 6375768.
 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
-| tests/faults/bank_bits.patch | The bank switches of bits 2 and 3 take each other's select line, in the schematic and the layout alike, so the bank steps 1, 2, 8, 4 units. The model's delays move with it (doc/records/fault_bank_bits_model.txt) | step_up: the step from code 7 to 8 is -0.753 ns and the largest step 0.753 ns | anctri |
+| tests/faults/bank_bits.patch | The bank switches of bits 2 and 3 take each other's select line, in the schematic and the layout alike, so the bank steps 1, 2, 8, 4 units. The model's delays move with it (doc/records/fault_bank_bits_model.txt) | step_up: largest step 0.753 ns against 0.3 ns, where the step from code 7 to 8 runs back by 0.753 ns | anctri |
 | tests/faults/seq_bbm_edge.patch | The falling-edge copy of the level register is clocked on the rising edge, so every command comes half a phase late | logic_bench: 1,207 failures | anctri |
-| tests/faults/clamp_length.patch | The clamp's detector is entered 0.95 um long instead of 9.5 um | clamp_trip_margin: -200 to -137 mV against at least 18 mV | anctri_blocks |
+| tests/faults/clamp_length.patch | The clamp's detector is entered 0.95 um long instead of 9.5 um | clamp_trip_margin: -201 to -137 mV on all 20 samples, against at least 18 mV | anctri_blocks |
 | tests/faults/swp_code_tie.patch | The drawn SWP delay cell's bit 1 is tied to VSS | LVS | anctri_channel |
 
 The commands are given below.
