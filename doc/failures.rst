@@ -396,6 +396,9 @@ Each note gives what failed, its cause and its fix, in the order met.
     moves the start of seeds 19, 6 and 10 at tt to codes 10, 7 and 13, 8
     and 10, 8, and of seed 3 at ss_cold from 8, 8 to 8, 9, and leaves the
     other 26 samples and the eight corners of make sweep as they were.
+    make trim on commit 6375768 then gave seed 19 HD3 -55.2 dBc at codes
+    10, 7 and seed 6 -42.0 dBc at codes 13, 8, and the worst HD3 of the 30
+    samples was -38.1 dBc.
 
 8. Sequencer flow
 =================

@@ -96,7 +96,7 @@ def main() -> int:
 
     # histogram of the samples, before and after
     figure, axis = plt.subplots(figsize=(6.4, 3.4), constrained_layout=True)
-    bins = [-80 + 2 * k for k in range(26)]
+    bins = [-90 + 2 * k for k in range(31)]
     before = [value for entry in table.values() for value in entry["before"]]
     after = [value for entry in table.values() for value in entry["after"]]
     axis.hist(before, bins=bins, alpha=0.6, label=f"before trim, mid codes ({len(before)})")

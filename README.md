@@ -157,17 +157,17 @@ Each trimmed edge moves with its bank code as below (trim_step bench of the CI r
 
 The trim bench is production trim on one channel. It first makes the model's stepped-code run of the extracted channel and sweeps the model over all 256 code pairs (section 8). The model's pair is the one with the lowest HD2 or, within 1 dB of it, the pair whose code sum is nearest 16, which keeps the dwell error and HD3 low along the valley of equal code difference where the model's HD2 is nearly flat. Pairs whose model HD3 lies within 10 dB of the -30 dBc row are left out of the choice while any other remains. The bench then measures HD2 at mid codes, which is the figure before trim, and searches from the model's pair on the extracted channel: it measures the pair and its four neighbours, moves to the best, preferring within 0.2 dB the code sum nearest 16, and repeats until the centre is best, with at most 8 channel runs. In the CI run the search took 5, 5, 5 and 8 runs at tt, ss_cold, ss_hot and ff_hot, and proved its centre best at every corner.
 
-Production trim of fixed-seed mismatch samples is `make trim` (doc/records/production_trim.txt, extracted channel, made on commit 1d26661). Each sample is named by its mismatch seed, and seeds 1 to 20 at tt are the samples of `make mismatch`, whose HD2 before trim it repeats to the last digit. The spread before and after trim is given below, failures included. The search runs are given as the number of runs with the count of samples in parentheses.
+Production trim of fixed-seed mismatch samples is `make trim` (doc/records/production_trim.txt, extracted channel, made on commit 6375768, the commit of the CI run). Each sample is named by its mismatch seed, and seeds 1 to 20 at tt are the samples of `make mismatch`, whose HD2 before trim it repeats to the last digit. The spread before and after trim is given below, failures included. The search runs are given as the number of runs with the count of samples in parentheses.
 
 | Corner | Samples (seeds) | HD2 before trim, mid codes: mean, sigma, range (dBc) | HD2 after trim: mean, sigma, range (dBc) | Worst HD3 after trim (dBc) | Worst model error (dB) | Failed | Search runs |
 |---|---|---|---|---|---|---|---|
-| tt | 20 (1 to 20) | -45.9, 2.3, -50.7 to -42.6 | -61.6, 7.2, -83.6 to -52.5 | -31.7 | 1.03 | 0 | 5 (18), 8 (2) |
-| ss_cold | 5 (1 to 5) | -43.6, 1.8, -45.6 to -41.4 | -45.5, 2.7, -49.3 to -42.2 | -38.1 | 2.13 | 0 | 5 (3), 8 (2) |
+| tt | 20 (1 to 20) | -45.9, 2.3, -50.7 to -42.6 | -62.4, 7.9, -83.6 to -52.5 | -39.0 | 1.03 | 0 | 5 (18), 8 (2) |
+| ss_cold | 5 (1 to 5) | -43.6, 1.8, -45.6 to -41.4 | -45.5, 2.7, -49.3 to -42.2 | -38.1 | 2.13 | 0 | 5 (2), 8 (3) |
 | ff_hot | 5 (1 to 5) | -43.6, 2.3, -47.2 to -41.5 | -61.0, 7.8, -74.2 to -54.7 | -53.0 | 0.45 | 0 | 5 (5) |
 
 ![HD2 before and after production trim](doc/trim_histogram.png)
 
-The record was made before the model's pick left out pairs near the HD3 row. Seed 19 at tt then started and stayed at codes 3, 1, with HD3 -31.7 dBc, and seed 6 at codes 5, 2, with -36.3 dBc (doc/failures.rst 7.7). With the pick of this version, seeds 6, 10 and 19 at tt and seed 3 at ss_cold start from other pairs, and the other 26 samples from the same ones. The model's error at mid codes stayed within 2 dB on 29 of the 30 samples and reached 2.13 dB on seed 4 at ss_cold.
+Every sample meets the -40 dBc row after trim, and every one of the 25 samples at tt and ff_hot reaches -52.5 dBc or better. At ss_cold the area-equivalent switch skew keeps HD2 after trim between -49.3 and -42.2 dBc, as on the nominal corner. The model's error at mid codes stayed within 2 dB on 29 of the 30 samples and reached 2.13 dB on seed 4 at ss_cold. A first run on commit 1d26661, before the model's pick left out pairs near the HD3 row, trimmed seed 19 at tt to codes 3, 1 with HD3 -31.7 dBc (doc/failures.rst 7.7); this run takes it to codes 10, 7 with HD2 -78.8 dBc and HD3 -55.2 dBc.
 
 ## 8. Channel model
 
@@ -236,7 +236,7 @@ The channel is drawn in Magic from one Tcl script a leaf and one for the channel
 
 ## 11. Records
 
-Runs too long for CI are make targets whose results are committed in doc/records/, failures too. Each record names the commit it was made on.
+Runs too long for CI are make targets whose results are committed in doc/records/, failures too. The records of make sweep, make trim and make fault-model name the commit they were made on, and this datasheet names it for every record that it quotes.
 
 | Command | Record | Source |
 |---|---|---|
