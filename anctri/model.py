@@ -6,7 +6,7 @@ from __future__ import annotations
 import math
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -39,7 +39,6 @@ class Parameters:
     tau: dict[str, float]
     off: dict[str, float]
     held: dict[str, float]
-    samples: dict[str, list[tuple[int, float]]] = field(default_factory=dict)
 
     def lines(self) -> list[str]:
         """name value, in the order anctri_model.sv reads them; times in ns"""
@@ -179,8 +178,7 @@ def fit(wave: Waveform, columns: dict[str, np.ndarray], codes: dict[str, list[in
     return Parameters(vddh=wave.mean("vddh", start, stop), vmid=wave.mean("vmid", start, stop),
                       delay=delay, tau={path: float(np.mean(taus[path])) for path in PATHS},
                       off={path: float(np.mean(offs[path])) for path in PATHS},
-                      held={path: float(np.mean(helds[path])) for path in PATHS},
-                      samples=banks)
+                      held={path: float(np.mean(helds[path])) for path in PATHS})
 
 
 # ---------------------------------------------------------------- model runs

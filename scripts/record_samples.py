@@ -6,16 +6,11 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from anctri.records import figures  # noqa: E402
+
 NAMES = ("hd2_dbc", "hd3_dbc", "dsw_ns", "dsw_area_ns", "dpn_ns", "good_cycles")
-
-
-def figures(log: Path) -> dict[str, str]:
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match and match.group(1) in NAMES:
-            found[match.group(1)] = match.group(2)
-    return found
 
 
 def main() -> int:
@@ -34,7 +29,7 @@ def main() -> int:
         found = {}
         for log in ("run.log", "post.log"):
             if (run / log).is_file():
-                found.update(figures(run / log))
+                found.update({name: value for name, value in figures(run / log).items() if name in NAMES})
         missing += len(found) < len(NAMES)
         sample = re.search(r"sample_(\d+)", run.name).group(1)
         print(sample + " " + " ".join(found.get(name, "none") for name in NAMES))

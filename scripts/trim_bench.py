@@ -184,9 +184,9 @@ def header_at(text: str, temperature: float | None) -> str:
     return text
 
 
-def trim(channel: Channel, tag: str, start=MID):
+def trim(channel: Channel, tag: str, start):
     result = search(lambda up, dn: channel.run(up, dn, tag)["hd2_dbc"], start=start)
-    return result, channel.figures[(tag, *result.pair)], channel.figures[(tag, *start)]
+    return result, channel.figures[(tag, *result.pair)]
 
 
 def start_pair(text: str | None):
@@ -220,7 +220,7 @@ def main() -> int:
     if options.held:
         channel = Channel(work, header_at(header, 27.0), netlist)
         predicted = Model(channel, "at27")
-        result, chosen, _ = trim(channel, "at27", start or predicted.predicted)
+        result, chosen = trim(channel, "at27", start or predicted.predicted)
         channel.header = header
         held = channel.run(*result.pair, "held")
         figures = {
@@ -244,7 +244,7 @@ def main() -> int:
         figures.update(predicted.figures())
         if not options.sweep:
             first = start or predicted.predicted
-            result, chosen, _ = trim(channel, "trim", first)
+            result, chosen = trim(channel, "trim", first)
             figures.update({
                 "hd2_dbc":        chosen["hd2_dbc"],
                 "start_up":       first[0],
