@@ -294,6 +294,15 @@ Each note gives what failed, its cause and its fix, in the order met.
     into the same folder; block runs with EXTRACTED=1 are made one at a
     time.
 
+5.19 A record written into the picture
+    The make trim started on commit 1d26661 had read its Makefile before
+    the record script took the commit as its first argument, so the
+    script's call shifted by one: the text record went into
+    doc/trim_histogram.png and the picture's save failed. The record was
+    written again from the same run folders with the arguments in order.
+    Make reads its recipes when it starts, so a target must not be edited
+    while it runs.
+
 6. Gate drivers
 ===============
 
