@@ -14,7 +14,7 @@ LAYOUT  := $(CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/anctri_channel.gds
 SIM     := $(BUILD)/signoff/anctri.sim
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout rtl model seq synth flow flow-png unit burst trim-step trim-drift crossed skewed mismatch sweep trim fault-model trim-idle power-down layout-png signoff pending test clean
+.PHONY: all netlist layout rtl model seq synth flow flow-png unit burst trim-step trim-drift crossed skewed mismatch sweep trim fault-model trim-idle energy-split power-down layout-png signoff pending test clean
 
 all: netlist layout rtl model
 
@@ -199,6 +199,15 @@ trim-idle: netlist layout
 	    done; \
 	  done; } > doc/records/trim_delay_idle.txt
 	@cat doc/records/trim_delay_idle.txt
+
+# VDDH energy of each path in 3-level and 2-level mode at tt
+energy-split: netlist layout rtl
+	@mkdir -p doc/records $(BUILD)/records
+	-signoff sim $(RECORDS) energy_split --corner tt --out $(BUILD)/records/energy_split \
+	  > $(BUILD)/records/energy_split.log 2>&1
+	$(PYTHON) scripts/record_energy.py $(BUILD)/records/energy_split/spec/energy_split/tt/command.log \
+	  tt $(COMMIT) > doc/records/energy_split.txt
+	@cat doc/records/energy_split.txt
 
 power-down: netlist layout rtl
 	@mkdir -p doc/records $(BUILD)/records

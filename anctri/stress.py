@@ -23,6 +23,9 @@ for path in ("pu", "sn", "sp", "pd"):
     DEVICES[f"ls_{path}.mp1"] = (CORE + f"{path}_h",  CORE + f"{path}_hb", "vddh")
     DEVICES[f"ls_{path}.mp2"] = (CORE + f"{path}_hb", CORE + f"{path}_h",  "vddh")
 
+# Channel nets whose excursions past the rails the bench prints
+NETS = sorted({net for terminals in DEVICES.values() for net in terminals if net.startswith(CORE)})
+
 
 def stress_columns(path: str | Path) -> dict[str, np.ndarray]:
     """Node voltages of a wrdata file keyed by net name, with ground as "0"."""
@@ -44,3 +47,13 @@ def stress(columns: dict[str, np.ndarray], devices: dict) -> dict[str, float]:
         largest["vgd_max_v"] = max(largest["vgd_max_v"], float(np.max(np.abs(g - d))))
         largest["vds_max_v"] = max(largest["vds_max_v"], float(np.max(np.abs(d - s))))
     return largest
+
+
+def extremes(columns: dict[str, np.ndarray], nets: list[str]) -> dict[str, float]:
+    """Lowest and highest voltage of each net over the whole record."""
+    found = {}
+    for net in nets:
+        name = net.removeprefix(CORE)
+        found[f"{name}_min_v"] = float(np.min(columns[net]))
+        found[f"{name}_max_v"] = float(np.max(columns[net]))
+    return found

@@ -34,14 +34,19 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 * A 0.25 ns ceiling on the time step: at the print step's 0.5 ns the
 * drawn channel's runs stopped with 'timestep too small' at a turn-on
 * edge at ff_hot and tt with VDDH 3.0 V (doc/failures.rst 5.16).
-.tran 0.5n 2.3u 0 0.25n
+.tran 0.5n {t_start + 1.15u} 0 0.25n
 
 .control
 run
+* A run that starts powered (benches/include/powered.spice) has no
+* release to time.
 let half = v(vddh)[length(v(vddh))-1]/2
-meas tran t_release when v(xchan.hold_n)=$&half rise=1 > /dev/null
-let release_ns = t_release*1e9
-echo "release_ns = $&release_ns"
+let held = v(xchan.hold_n)[0]
+if held < half
+  meas tran t_release when v(xchan.hold_n)=$&half rise=1 > /dev/null
+  let release_ns = t_release*1e9
+  echo "release_ns = $&release_ns"
+end
 set wr_singlescale
 set wr_vecnames
 wrdata burst.txt v(OUT) v(VMID) v(VDDH)

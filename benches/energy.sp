@@ -46,7 +46,8 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 
 .options method=gear
 .save v(OUT) v(VMID) v(VDDH) v(VDDL) v(START) i(Vvddh) i(Vsense) i(Vvddl)
-.tran 0.5n {t_off2 + 2*period}
+* time-step ceiling as in burst.sp (doc/failures.rst 5.16)
+.tran 0.5n {t_off2 + 2*period} 0 0.25n
 
 * ---------------------------------------------------------------- energy over 4 cycles
 * The windows start two cycles after each START edge. Measures run in

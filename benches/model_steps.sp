@@ -48,7 +48,7 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 .options method=gear
 .save v(OUT) v(VMID) v(VDDH) v(CLK) v(PU_CMD) v(SWN_CMD) v(SWP_CMD) v(PD_CMD_N)
 * time-step ceiling as in burst.sp
-.tran 0.5n 2.3u 0 0.25n
+.tran 0.5n {t_start + 1.15u} 0 0.25n
 
 .control
 run

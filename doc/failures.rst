@@ -30,6 +30,34 @@ Each note gives what failed, its cause and its fix, in the order met.
     instead of 1 um long, 0.169 pJ. Where the rest of the energy goes
     was not read apart.
 
+1.3 Latch nodes kicked below VSS
+    In every channel run both latch nodes of each level shifter fell to
+    -0.15 to -0.21 V (burst bench, extracted), which set the largest |VGS|
+    of the switching HV devices at 3.81 V with VDDH 3.6 V: the latch PMOS
+    whose gate is the kicked node. A block run of ls_dyn_release.sp with
+    the extraction's wiring added to the two nodes (5 fF and 2.6 fF to
+    ground, 1.1 fF between them) showed the same -0.20 V. When a stack
+    pulls its node down, the other node's stack has already let go, and
+    until that node's PMOS turns on nothing holds it, so the falling
+    partner drags it below VSS through the on PMOS's channel and the
+    wiring between the two. Two cross-coupled 0.3 um NMOS keepers, each
+    holding one node low while the other is high, take the kick to
+    -0.06 to -0.09 V in the block run and on the extracted channel. On the
+    extracted channel they cost about 0.04 pJ a cycle per shifter at tt,
+    most of it their wiring, where the block run had shown about 1%.
+
+1.4 Energy of the level shifter on the drawn channel
+    make energy-split reads 0.56 to 0.58 pJ of VDDH a cycle per shifter at
+    tt on the extracted channel before the keepers of 1.3, which is
+    0.28 pJ a transition against the 0.165 pJ of the block bench without
+    wiring. The block bench with the extraction's wiring on the two nodes
+    gives 0.29 pJ. Each transition charges one node, and the latch PMOS on
+    the falling node conducts until the other node has risen, so the
+    crowbar follows the rising node's capacitance and the shifter's energy
+    follows the two nodes' capacitance, about half of it wiring. The four
+    shifters are the largest share of the paths' energy (2.3 of 6.0 pJ a
+    cycle in 3-level mode).
+
 2. Trim delay cell
 ==================
 
@@ -302,6 +330,34 @@ Each note gives what failed, its cause and its fix, in the order met.
     written again from the same run folders with the arguments in order.
     Make reads its recipes when it starts, so a target must not be edited
     while it runs.
+
+5.20 Operating point of a powered start
+    To spare the trim search's runs the microsecond of power-up, the
+    supplies were set to their values from the start, so that the
+    operating point would find the released channel. The operating point
+    failed: gmin and source stepping both failed, the transient fallback
+    stopped on 'timestep too small', and VMID, OUT and the trim pins came
+    out as NaN. Each search now runs the burst deck's power-up once, up to
+    just before its clock starts, and leads every later operating point
+    with .nodeset lines of the voltages that the power-up reached
+    (benches/include/powered.spice, scripts/trim_bench.py). Such operating
+    points converge at once, and the bench fails a run whose log shows the
+    transient fallback. At tt the burst at mid codes reads -43.49 dBc from
+    the powered start against -43.46 dBc after the full power-up.
+
+5.21 Initial conditions from a saved state
+    The first try at a powered start set every node with .ic from the
+    power-up's last point and skipped the operating point with uic. The
+    kit's OSDI devices keep internal nodes (names with #) that .ic cannot
+    set, so they started at 0 V and a test device's gate node started
+    0.46 V off its value. Not kept; 5.20 took its place.
+
+5.22 Energy bench stopped at a sequencer buffer
+    With the level-shifter keepers of 1.3 the energy bench at tt stopped
+    with 'timestep too small' at the sequencer's SWP buffer input, 1.47 us
+    into the run. The energy bench had no time-step ceiling. It now has the
+    burst bench's 0.25 ns ceiling (5.16), which moved the ratio of the
+    unchanged channel from 0.6461 to 0.6469.
 
 6. Gate drivers
 ===============

@@ -32,7 +32,7 @@ pmos MPL  5.58  1.6  0.5 3
 
 # n1 stage: MPL heads MP2, MP1 and MP3. MN1, MN2 and MN3 share one
 # active, with n2 on both outer columns of MN1 and MN2.
-pmos MP21 8.53  1.2  0.5 2
+pmos MP21 8.53  0.6  0.5 2
 nmos MNA  8.97  0.8  0.6 3
 pmos MP3  10.60 0.6
 

@@ -29,8 +29,8 @@ nmos MNL  3.13  0.3  0.6 3
 pmos MPL  6.49  1.6  0.5 3
 
 # n1 stage: MPL heads MP2 and MP1; MN2 and MN1 share one active
-pmos MP21 9.44  1.2  0.5 2
-nmos MNA  9.49  0.6  0.6 2
+pmos MP21 9.44  0.6  0.5 2
+nmos MNA  9.49  0.3  0.6 2
 
 # Output inverter
 pmos MP3  $out_x 1.0 0.5 2

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from anctri.measure import WaveformError  # noqa: E402
-from anctri.stress import DEVICES, stress, stress_columns  # noqa: E402
+from anctri.stress import DEVICES, NETS, extremes, stress, stress_columns  # noqa: E402
 
 
 def main() -> int:
@@ -21,6 +21,7 @@ def main() -> int:
     try:
         columns = stress_columns(Path(folder) / "stress.txt")
         figures = stress(columns, DEVICES)
+        figures.update(extremes(columns, NETS))
     except (WaveformError, KeyError) as error:
         print(f"stress_post: {error}", file=sys.stderr)
         return 1

@@ -20,6 +20,8 @@ from anctri.trim import predict, search  # noqa: E402
 
 DECK        = ROOT / "benches" / "burst.sp"
 STEPS_DECK  = ROOT / "benches" / "model_steps.sp"
+RAILS       = ".include $ROOT/benches/include/rails.spice"
+POWERED     = ".include $ROOT/benches/include/powered.spice"
 MODEL_BUILD = ROOT / "build" / "model"
 MID         = (8, 8)
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
@@ -51,6 +53,7 @@ class Channel:
         self.retries = 0
         self.cpu = []
         self.figures = {}
+        self.nodeset = None
         kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
         self.spiceinit = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
             f"osdi {kit / name}.osdi\n" for name in OSDI)
@@ -62,7 +65,39 @@ class Channel:
                                   flags=re.MULTILINE)
             if count != 1:
                 raise BenchError(f"{source} has {count} lines setting {name}")
+
+        # After the power-up run, every run starts powered and released,
+        # with the operating point led to the state that power-up reached.
+        if self.nodeset is not None:
+            if body.count(RAILS) != 1:
+                raise BenchError(f"{source} does not include rails.spice once")
+            body = body.replace(RAILS, f"{POWERED}\n.include {self.nodeset}")
         return f"{title}\n{self.header}\n.include {self.netlist}\n{expand(body)}"
+
+    def power_up(self, tag: str) -> None:
+        """Run the burst deck's power-up alone, up to just before its clock
+        starts, and keep every node's last voltage for the later runs."""
+        folder = self.work / f"{tag}_power_up"
+        self.nodeset = None
+        deck = self.deck(DECK, {})
+        deck, saves = re.subn(r"^\.save\b.*$", "", deck, flags=re.MULTILINE)
+        deck, trans = re.subn(r"^\.tran\b.*$", ".save all\n.tran 0.5n {t_clk - 10n} {t_clk - 15n} 0.25n",
+                              deck, flags=re.MULTILINE)
+        deck, controls = re.subn(r"^\.control\s*$.*?^\.endc\s*$",
+                                 ".control\nrun\nset filetype=ascii\nwrite state.raw\n.endc",
+                                 deck, flags=re.MULTILINE | re.DOTALL)
+        if saves < 1 or trans != 1 or controls != 1:
+            raise BenchError("the burst deck needs .save lines, one .tran line and one .control block")
+        self.transient(folder, deck, "the power-up run")
+        try:
+            voltages = last_voltages(folder / "state.raw")
+        except (OSError, ValueError) as error:
+            raise BenchError(f"power-up state: {error}") from error
+        if not 0.45 < voltages["vmid"] / voltages["vddh"] < 0.55 or voltages["xchan.hold"] > 0.1:
+            raise BenchError("the power-up run ended with VMID unsettled or the clamp holding")
+        self.nodeset = folder / "nodeset.spice"
+        self.nodeset.write_text("".join(f".nodeset v({node})={value:.6g}\n"
+                                        for node, value in voltages.items()))
 
     def simulate(self, folder: Path, deck: str) -> tuple[bool, str]:
         (folder / "run.sp").write_text(deck)
@@ -72,7 +107,8 @@ class Channel:
                                     stderr=subprocess.STDOUT).returncode
         self.cpu.append(child_cpu() - before)
         text = (folder / "run.log").read_text(errors="replace")
-        failed = re.search(r"^\s*Error\b|Unable to open|mismatched XSPICE|Timestep too small",
+        failed = re.search(r"^\s*Error\b|Unable to open|mismatched XSPICE|Timestep too small"
+                           r"|Transient op started",
                            text, flags=re.MULTILINE | re.IGNORECASE)
         return status == 0 and not failed, text
 
@@ -161,6 +197,25 @@ class Model:
         return found
 
 
+def last_voltages(path: Path) -> dict[str, float]:
+    """Node voltages at the last point of an ASCII raw file, without the
+    devices' internal nodes and the bench's sources."""
+    lines = path.read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + index].split()[1] for index in range(count)]
+    values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    if len(values) < count + 1 or len(values) % (count + 1):
+        raise ValueError(f"{path} holds {len(values)} values for {count} variables")
+    last = [float(value) for value in values[-count:]]
+    voltages = {}
+    for name, value in zip(names, last):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
+        if node and not node.startswith("n.") and "#" not in node and not node.endswith("_src"):
+            voltages[node] = value
+    return voltages
+
+
 def expand(text: str, depth: int = 0) -> str:
     """Inline the project's includes, so that $ROOT resolves inside them too."""
     if depth > 4:
@@ -219,9 +274,11 @@ def main() -> int:
 
     if options.held:
         channel = Channel(work, header_at(header, 27.0), netlist)
+        channel.power_up("at27")
         predicted = Model(channel, "at27")
         result, chosen = trim(channel, "at27", start or predicted.predicted)
         channel.header = header
+        channel.power_up("held")
         held = channel.run(*result.pair, "held")
         figures = {
             "hd2_dbc":       held["hd2_dbc"],
@@ -235,6 +292,7 @@ def main() -> int:
         }
     else:
         channel = Channel(work, header, netlist)
+        channel.power_up("model")
         predicted = Model(channel, "model")
         before = channel.run(*MID, "trim")
         figures = {

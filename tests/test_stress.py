@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from anctri.measure import WaveformError  # noqa: E402
-from anctri.stress import DEVICES, stress, stress_columns  # noqa: E402
+from anctri.stress import CORE, DEVICES, NETS, extremes, stress, stress_columns  # noqa: E402
 
 
 def write(path, names, rows):
@@ -47,6 +47,20 @@ def test_ground_is_a_column(tmp_path):
     write(tmp_path / "s.txt", ["out"], [[0.0, -0.2], [1e-9, 3.4]])
     figures = stress(stress_columns(tmp_path / "s.txt"), {"m": ("out", "out", "0")})
     assert figures["vds_max_v"] == pytest.approx(3.4)
+
+
+def test_extremes_of_each_net(tmp_path):
+    # a node kicked 0.2 V below VSS, its partner 0.1 V above VDDH
+    names = [CORE + "pu_h", CORE + "pu_hb"]
+    write(tmp_path / "s.txt", names, [[0.0, 0.0, 3.3], [1e-9, -0.2, 3.4], [2e-9, 3.3, 0.05]])
+    figures = extremes(stress_columns(tmp_path / "s.txt"), names)
+    assert figures == pytest.approx({"pu_h_min_v": -0.2, "pu_h_max_v": 3.3,
+                                     "pu_hb_min_v": 0.05, "pu_hb_max_v": 3.4})
+
+
+def test_extremes_cover_every_channel_net():
+    assert len(NETS) == 12
+    assert all(net.startswith(CORE) for net in NETS)
 
 
 def test_bench_devices_name_the_saved_nets():

@@ -20,13 +20,14 @@ C {ipin.sym} -400 -220 0 0 {name=p4 lab=FON_N}
 C {iopin.sym} -300 -260 0 0 {name=p5 lab=VDDH}
 C {iopin.sym} -300 -220 0 0 {name=p6 lab=VSS}
 
-T {OAI21, (IN | FOFF) & FON_N, under the flag stack} 40 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MP2 l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {OAI21, (IN | FOFF) & FON_N, under the flag stack,
+series PMOS small to keep the shifter node light} 40 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MP2 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=FOFF}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=p0}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=VDDH}
 C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=p1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP1 l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP1 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l5 lab=IN}
 C {lab_pin.sym} 20 -130 0 1 {name=l6 lab=p1}
 C {lab_pin.sym} 20 -100 0 1 {name=l7 lab=VDDH}

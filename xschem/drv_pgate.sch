@@ -20,23 +20,24 @@ C {ipin.sym} -400 -260 0 0 {name=p3 lab=HOLD}
 C {iopin.sym} -300 -260 0 0 {name=p4 lab=VDDH}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=VSS}
 
-T {NOR2 under the flag stack, series PMOS twice wide} 40 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MP2 l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {NOR2 under the flag stack, input devices small
+to keep the shifter node light} 40 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MP2 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=HOLD}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=p0}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=VDDH}
 C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=p1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP1 l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP1 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l5 lab=IN}
 C {lab_pin.sym} 20 -130 0 1 {name=l6 lab=p1}
 C {lab_pin.sym} 20 -100 0 1 {name=l7 lab=VDDH}
 C {lab_pin.sym} 20 -70 0 1 {name=l8 lab=n1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN1 l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} 20 70 0 1 {name=l10 lab=n1}
 C {lab_pin.sym} 20 100 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 130 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MN2 l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MN2 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 100 0 0 {name=l13 lab=HOLD}
 C {lab_pin.sym} 220 70 0 1 {name=l14 lab=n1}
 C {lab_pin.sym} 220 100 0 1 {name=l15 lab=VSS}

@@ -1,0 +1,26 @@
+* ======================================================================
+* powered.spice  supplies up and the clamp released at the start
+* ======================================================================
+* The state that rails.spice reaches before its clock starts: every
+* supply at its value, VMID settled on its 10 nF and the clamp
+* released. The operating point finds it, because above the clamp's
+* release voltage the clamp has one stable state and each level
+* shifter is set by its inputs. The trim pins rise in the first
+* nanosecond, as the trim register's outputs do once it is written.
+* The burst, por and overlap benches keep the power-up itself.
+
+* ---------------------------------------------------------------- start-up times
+.param t_hv    = 0
+.param t_ldo   = 1p
+.param t_lramp = 1n
+.param t_clk   = 20n
+.param t_rst   = 100n
+.param t_start = 150n
+
+* ---------------------------------------------------------------- supplies
+Vvddh  VDDH     0 {vddh}
+Vvmid  vmid_src 0 {vddh/2}
+Rvmid  vmid_src VMID 20
+Cvmid  VMID 0 10n
+Vvddl  VDDL     0 {vdd}
+Vvddd  VDDD     0 {vdd*vddd_on}
