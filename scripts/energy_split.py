@@ -93,9 +93,8 @@ def split_netlist(text: str) -> tuple[str, list[str], dict]:
 
 
 def flag_share(net: str, extraction: dict) -> float:
-    """Share of a gate net's capacitance that is the interlock's: its wire
-    and the other drivers' gates, with gate capacitance taken as even per
-    area and the output device's gate area alone left to the device."""
+    """Share of a gate net's device gates that belongs to the interlock,
+    by gate area. The net's wiring stays with the output device's gate."""
     loads = extraction["gates"].get(net, [])
     output = sum(area for drain, source, area in loads if "OUT" in (drain, source))
     other = sum(area for drain, source, area in loads if "OUT" not in (drain, source))
