@@ -27,10 +27,11 @@ unless a row says otherwise, and each names the bench that made it.
      - serious
      - Four one-hot commands, trim in VDDL delay cells, budget
        0.35 X + Y <= 0.15 E_L.
-     - ``energy`` bench at tt, printing ``x_pj`` and ``y_pj`` beside the ratio.
-     - Covered. Ratio 0.646 at tt on the extracted channel, under the row
-       but over the 0.63 kept as margin. X and Y can no longer be read apart
-       on the drawn channel (section 4).
+     - ``energy`` bench at tt; ``make energy-split`` for X and Y on the
+       drawn channel, whose paths share one VDDH.
+     - Covered. Ratio 0.6473 at tt on the extracted channel, under the row
+       but over the 0.63 kept as margin; X is 3.10 pJ and Y 2.96 pJ
+       (section 6).
    * - R2
      - Dsw of 0.42 ns at ss_hot from slow current-limited switch gate ramps.
      - serious
@@ -165,7 +166,9 @@ It was checked by simulation and entered here with its outcome.
        prints ``release_ns``.
      - ``burst`` at every corner and at VDDH 3.0 and 3.6 V (rows
        ``function_typ`` and ``function``).
-     - Fixed.
+     - Fixed. The trim and held benches make the power-up once in a run of
+       their own, which fails unless the clamp has released, and start
+       their later runs from the state it reached.
 
 3. Review of the first cut
 ==========================
@@ -282,7 +285,161 @@ that made them.
        HD2 after trim between -60.9 and -46.8 dBc, within the -46 dBc
        stretch (``make skewed`` on commit 4857c9b, extracted).
 
-4. Budgets of the plan
+4. Review of the signed-off channel
+==================================
+
+The channel as signed off on its extracted layout was read again as
+netlists, benches, measurement and trim code, with runs at one corner at a
+time. The findings below are what the rows do not watch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R21
+     - Trim at ss_cold lifts HD2 only from a mean of -43.6 to -45.5 dBc over
+       five fixed-seed samples, one sample stays at -42.16 dBc, because the
+       two banks reach only the trimmed pair and sqrt(3)/2 of the switch
+       pair's area-equivalent skew stays.
+     - serious
+     - A third bank on the SWP delay cell (TRIM_SW), so that the trim
+       reaches both directions.
+     - Production trim at ss_cold on at least 10 fixed-seed samples,
+       recorded; the -46 dBc stretch at every corner.
+     - Not built. The SWP cell is still wired at code 10 and the -46 dBc
+       stretch at ss_cold stays in signoff/pending.
+   * - R22
+     - At ss_hot the switch paths turn on 9.7 ns after their 15 ns
+       commands, and OUT ends its mid plateau 23 to 29 mV off VMID, with
+       under 2 ns of margin to a plateau that does not settle.
+     - minor
+     - Keep the switch's conduction in a two-phase dwell long enough to
+       settle at every locked corner.
+     - A row of the project's own on the ``burst`` bench: OUT within 1% of
+       VMID at the end of each mid plateau, every locked corner, both VDDH.
+     - Not built.
+   * - R23
+     - The model reads the turn-off kick within 4 ns of the command's
+       withdrawal, where at ss_hot the switch step is still moving.
+     - minor
+     - Read the kick after the step's tail has passed.
+     - A test with a step still moving when its command is withdrawn.
+     - Not built.
+   * - R24
+     - The level shifters' latch nodes fall to -0.15 to -0.21 V, and the
+       largest |VGS| of the switching HV devices is 3.81 V at VDDH 3.6 V.
+     - minor
+     - The kick is the released low node of a shifter, no longer held by
+       its stack, pulled below VSS through the latch PMOS's channel and
+       the two nodes' wiring while its partner falls. Two cross-coupled
+       0.3 um keepers hold each node low while the other is high
+       (doc/failures.rst 1.3).
+     - ``burst`` prints each gate and latch net's minimum beside its
+       maximum (``stress_post.py``), at every corner and VDDH.
+     - Fixed. The latch nets' lowest voltage is -0.06 to -0.10 V and the
+       largest |VGS| 3.70 V at ff_hot with VDDH 3.6 V, 0.40 V over the
+       kit's 3.3 V rating, where it was 3.81 V (``burst``, extracted,
+       circuit of commit 7cbcb5a). The keepers cost energy (R26).
+   * - R25
+     - The banks step 0.065 to 0.230 ns at tt against the plan's 0.12 to
+       0.15 ns, and the budget was not in the pending list.
+     - minor
+     - Even the steps, or list the budget with its best figure.
+     - ``trim_step`` prints every step of each bank.
+     - Not built. The budget stands in signoff/pending
+       (``budget_trim_step``).
+   * - R26
+     - The energy ratio is 0.647 at ss_cold, 0.648 at ss_hot and 0.653 at
+       ff_hot against 0.646 at tt and the 0.65 row, which the
+       specification sets at tt only.
+     - minor
+     - Take the margin back at tt and keep every locked corner under 0.65.
+     - Row ``energy_ratio_corners`` of signoff/anctri.toml on the
+       ``energy`` bench at every locked corner; ``make energy-split``.
+     - Open. The ratio is 0.6473 at tt, 0.6461 at ss_cold, 0.6508 at
+       ss_hot and 0.6558 at ff_hot (``energy``, extracted, circuit of
+       commit 7cbcb5a), so the row stands in signoff/pending. The energy
+       of each path is in the datasheet (section 6.1); the four level
+       shifters take 2.36 of the paths' 6.06 pJ a cycle at tt.
+
+5. Review of the work beyond the specification
+==============================================
+
+The plan for the switch trim, the receive switch and the transmit modes
+was read by hand calculation from the plan, the limits, the datasheet and
+the built netlists. The parts that these findings cover are later steps
+of the plan and are not built in this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R27
+     - With the receive window open and DELAY 0 the first step could not
+       come before a 40 ns guard, so DELAY codes 0 to 7 all fired at about
+       40 ns, 40 ns apart on elements with RX_EN high and low.
+     - serious
+     - One fixed start latency of 50 ns for every burst, the first step at
+       50 ns + 5 ns x DELAY.
+     - ``seq`` bench at DELAY 0, 1, 7, 8 and 1023 with RX_EN high and low;
+       a ``receive`` run at ss_cold with DELAY 0.
+     - Not built (no DELAY, RX_EN or receive switch yet).
+   * - R28
+     - The receive driver reading all four flags adds about 29 fF that
+       toggles every cycle, about +0.007 on the ratio.
+     - serious
+     - The receive switch and its interlock add at most 0.1 pJ per transmit
+       cycle, and the energy margin is taken back first.
+     - ``energy`` bench at tt with the receive switch drawn.
+     - Not built. The margin is not yet taken back (R26, signoff/pending).
+   * - R29
+     - With the SWP half shrunk, the codes chosen at 4-2-4-2 leave about
+       0.41 ns of residual at a 40 ns dwell, -39.4 dBc.
+     - serious
+     - The switch halves stay matched in shape (SWP about 4.3 times SWN),
+       and trim is made at the DWELL code in use.
+     - ``trim`` bench: HD2 at the longest dwell with the codes chosen at
+       4-2-4-2, a row at tt; a record at every locked corner.
+     - The halves are unchanged (43.2 um and 10 um). The row is not built.
+   * - R30
+     - A three-code search takes 7 to 12 runs against the cap of 8, with CI
+       already over 150 CPU-minutes.
+     - serious
+     - Search the two directions that HD2 depends on, four neighbours a
+       step, the sum set by a dwell rule.
+     - ``trim`` prints its runs and CPU time; .ci/run prints its
+       CPU-minutes against 150.
+     - The two-code search and its prints are in place; the three-code
+       search is not built.
+   * - R31
+     - With the command pins driven directly, the receive switch could
+       close on a charged element and lift RX to about 2.7 V.
+     - minor
+     - The receive driver also waits until OUT is below 0.3 V.
+     - This case in the ``overlap`` bench, RX's peak at most 0.65 V.
+     - Not built.
+   * - R32
+     - In a VDDL brown-out during a burst, OUT is left undriven for 89 ns
+       at tt and 138 ns at ss_cold before the clamp trips.
+     - minor
+     - Keep RX isolated and every device off or the pull-down on through
+       the window, and state the window.
+     - ``por`` bench with a brown-out during a burst and during receive.
+     - Not built.
+
+6. Budgets of the plan
 ======================
 
 The plan's budgets are targets, not rows of the specification. The ones
@@ -299,23 +456,36 @@ keys, with the figure and the bench that made it, and are listed below.
      - Bench
    * - Energy ratio, extracted channel, tt
      - at most 0.63
-     - 0.646 (CI run of 6375768)
+     - 0.6473 (circuit of commit 7cbcb5a); best 0.6461 before the shifter
+       keepers
+     - ``energy``
+   * - Energy ratio, every locked corner
+     - under 0.65
+     - 0.6508 at ss_hot and 0.6558 at ff_hot
      - ``energy``
    * - X, PU and PD paths with level shifters, tt
      - at most 1.5 pJ per cycle
-     - not measured: the drawn channel feeds every path from one VDDH
-     - ``energy``
+     - 3.10 pJ
+     - ``make energy-split``
+   * - Y, SWN and SWP paths with level shifters, tt
+     - at most 2.5 pJ per cycle
+     - 2.96 pJ
+     - ``make energy-split``
    * - Level shifter, per transition, tt
      - at most 0.15 pJ
-     - 0.165 pJ
-     - ``benches/blocks/ls_dyn_release.sp``
+     - 0.29 to 0.31 pJ extracted, 0.165 pJ in the block bench without wiring
+     - ``make energy-split``, ``benches/blocks/ls_dyn_release.sp``
+   * - Trim step of each bank, tt
+     - 0.10 to 0.15 ns, every step positive
+     - 0.065 to 0.230 ns (CI run of 6375768)
+     - ``trim_step``
    * - Wiring on a delay cell's timing node
      - under 10% of the base load
      - about 9 fF against 0.9 fF
      - extraction of the drawn trim_delay
    * - One 8-cycle channel run, one core
      - at most 60 s, extracted
-     - 75 to 99 s (burst), up to 110 s (trim)
+     - 217 s with the power-up, 163 to 197 s from the powered start
      - ``burst`` (``cpu_s``), ``trim`` (``run_cpu_max_s``)
    * - Whole CI run
      - at most 150 CPU-minutes

@@ -391,6 +391,23 @@ Each note gives what failed, its cause and its fix, in the order met.
     four flags instead of 93 fF), and the drivers' last stages are a third
     smaller, which saved 0.3 pJ a cycle on the schematic.
 
+6.4 Smaller driver input devices
+    To lighten the level shifter's output node, the series PMOS of each
+    driver's first stage were halved to 0.6 um and the drv_pgate NMOS to
+    0.3 um, which took the block bench with the extraction's wiring from
+    0.291 to 0.270 pJ a transition. Together with the keepers of 1.3, the
+    extracted channel at tt then read (make energy-split, both runs with
+    the 0.25 ns ceiling of 5.22): the PU and SWP drivers 0.227 down to
+    0.188 pJ a cycle, the SWN and PD drivers 0.353 down to 0.340 pJ, but
+    the PU and SWP gates 0.025 pJ up, because the slower first-stage node
+    sets a longer crowbar in the last stage, and every shifter 0.013 to
+    0.031 pJ up. The energy ratio went from 0.6469 to 0.6473, and the
+    switch skew at mid codes from +0.034 to -0.053 ns at tt, since the
+    SWN and SWP drivers are different cells and changed unequally. Kept,
+    because by these figures the keepers alone, about 0.04 pJ a cycle for
+    each shifter, would take the ratio at tt to about 0.650 (an estimate,
+    not run). The energy margin stays missed (signoff/pending).
+
 7. Channel model
 ================
 

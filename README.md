@@ -37,7 +37,7 @@ The leaf cells are listed in the table below.
 | Cell | Domain | Function |
 |---|---|---|
 | `trim_delay` | VDDL | Delays the turn-on edge through a starved node loaded by a base and a 1, 2, 4, 8 bank of cap_cmim units, and passes the turn-off edge fast. A PMOS takes each bit's bottom plates to VDDL, so an off unit's plate rests at VDDL and an idle gap does not move the first edge |
-| `ls_dyn` | VDDH | Latching level shifter with LV inputs under a cascode at VMID. HOLD forces it and cuts its stacks, so it draws no current while held |
+| `ls_dyn` | VDDH | Latching level shifter with LV inputs under a cascode at VMID, and two cross-coupled NMOS keepers that hold the low node while its partner falls. HOLD forces it and cuts its stacks, so it draws no current while held |
 | `drv_pgate` | VDDH | Two-stage driver of the pull-up and SWP gates, forced off by HOLD |
 | `drv_ngate` | VDDH | Three-stage driver of the SWN and pull-down gates, forced off (SWN) or on (pull-down) by the hold pair |
 | `out_stage` | VDDH | sg13_hv PMOS pull-up, NMOS pull-down, and the switch to VMID as an NMOS half (0 to VMID) and a PMOS half (VDDH to VMID) with separate gates |
@@ -149,6 +149,20 @@ The burst at tt is shown below (burst bench of the CI run of 6375768, extracted 
 
 The power and energy figures are those of the energy bench in the table above: 176 uW of analog power while pulsing continuously in 3-level mode at tt, against 350 uW, and 20.21 pJ per cycle in 3-level mode against 31.27 pJ in 2-level mode, a ratio of 0.646 against 0.65. The plan kept the ratio at 0.63 as margin, which the drawn channel misses (signoff/pending).
 
+### 6.1 Energy by path
+
+Each path's VDDH energy per cycle at tt is listed below (`make energy-split`, doc/records/energy_split.txt, extracted channel, made on commit 7cbcb5a). The bench runs the energy bench on a copy of the extraction in which every device that feeds from VDDH takes its current through a sensed rail of its group: the output device's gate is the driver's last stage, the driver its inner stages, the shifter its latch and the flags the on-sense inverter of a PMOS gate. The SWN and PD gate nets are their own flags, so the interlock's part of each is taken from their gate areas and moved to the flag column, while their wiring stays with the gate. The pull-up's own current into the load is 14.09 pJ in 3-level mode and 28.11 pJ in 2-level mode, and the clamp draws 0.20 pJ in either mode.
+
+| Path, 3-level mode (pJ) | Output device gate | Driver | Level shifter | Interlock flags | Total |
+|---|---|---|---|---|---|
+| PU | 0.563 | 0.189 | 0.575 | 0.281 | 1.607 |
+| SWN | 0.327 | 0.340 | 0.612 | 0.107 | 1.386 |
+| SWP | 0.584 | 0.189 | 0.576 | 0.221 | 1.570 |
+| PD | 0.308 | 0.338 | 0.598 | 0.252 | 1.495 |
+| All four | 1.782 | 1.056 | 2.361 | 0.861 | 6.057 |
+
+In 2-level mode the switch paths are idle and the PU and PD paths take 1.616 and 1.504 pJ, 3.121 pJ in all. The four level shifters are the largest share. Each of their transitions charges one latch node, and the latch PMOS on the falling node conducts until the other node has risen, so their energy follows the two nodes' capacitance, of which about half is wiring (doc/failures.rst 1.4). The wiring on the gate and flag nets is 8.0 fF on the PU gate, 19.3 fF on the SWN gate, 11.9 fF on the SWP gate, 22.7 fF on the PD gate, 14.3 fF on the PU flag and 12.0 fF on the SWP flag. The plan's X (PU and PD paths with their shifters) is 3.10 pJ against 1.5 pJ and its Y (SWN and SWP paths) 2.96 pJ against 2.5 pJ.
+
 ## 7. Trim
 
 Each trimmed edge moves with its bank code as below (trim_step bench of the CI run of 6375768, extracted channel, tt). The steps are uneven because the timing node's delay grows less than in proportion to its load, and every step is positive. `make trim-step` draws it again.
@@ -246,6 +260,7 @@ Runs too long for CI are make targets whose results are committed in doc/records
 | `make mismatch` | mismatch.txt: the 8-cycle burst at mid codes on 20 fixed-seed mismatch samples at tt | extracted |
 | `make crossed` | crossed.txt: every leaf's block bench at the ten crossed corners | schematic |
 | `make power-down` | power_down.txt: VDDH falling in 1 us with VMID on its 10 nF | extracted |
+| `make energy-split` | energy_split.txt: the VDDH energy of each path in 3-level and 2-level mode at tt (section 6.1) | extracted |
 | `make trim-idle` | trim_delay_idle.txt: the first turn-on edge after 10 us of idle against the middle ones, ss_hot and ff_hot | schematic and extracted delay cell |
 | `make trim-drift` | trim_drift_tt.txt: a trim search at tt started two codes away from its pair (made on the schematic, before the layout) | schematic |
 | `make fault-model` | fault_bank_bits_model.txt: the model's figures at tt with and without the planted bank fault | extracted |
@@ -283,14 +298,14 @@ The configurations are listed in the table below.
 | signoff/anctri_blocks.toml | models | The clamp's margins over ten fixed-seed mismatch samples at ss_cold, VDDH 3.0 and 3.6 V, and a planted circuit fault |
 | signoff/anctri_crossed.toml | models | Block benches at the crossings that the locked corners leave out, with the rows kept from them |
 
-The benches are listed in the table below. The channel benches start with every supply at 0, ramp VDDH and VMID and then VDDL, and only then pulse, so every channel run also shows that the clamp releases.
+The benches are listed in the table below. The burst, energy, trim_step, por and overlap benches start with every supply at 0, ramp VDDH and VMID and then VDDL, and only then pulse, so each of their runs also shows that the clamp releases. The trim and held benches make that power-up once, in a run that stops just before the clock starts, and start each later run from the state it reached: every supply at its value and the operating point led there by .nodeset lines (benches/include/powered.spice). A run from that state reads HD2 at mid codes within 0.03 dB of the same run after the full power-up (-43.49 against -43.46 dBc at tt).
 
 | Bench | File | What it runs |
 |---|---|---|
 | burst | benches/burst.sp | 8-cycle 4-2-4-2 burst at mid codes, with the sequencer in co-simulation and its kit buffers |
-| trim | scripts/trim_bench.py | The model's stepped-code run (benches/model_steps.sp) and sweep, HD2 at mid codes, then the trim search from the model's pair |
-| held | scripts/trim_bench.py --held | The same at 27 C, then HD2 at the corner's temperature with the codes chosen at 27 C |
-| energy | benches/energy.sp | Continuous 3-level then 2-level pulsing |
+| trim | scripts/trim_bench.py | The power-up run, the model's stepped-code run (benches/model_steps.sp) and sweep, HD2 at mid codes, then the trim search from the model's pair |
+| held | scripts/trim_bench.py --held | The same at 27 C, then a power-up run and HD2 at the corner's temperature with the codes chosen at 27 C |
+| energy | benches/energy.sp | Continuous 3-level then 2-level pulsing, at every locked corner |
 | trim_step | benches/trim_step.sp | Sixteen 2-cycle bursts, one per code of both banks |
 | por | benches/por.sp | Four 100 us VDDL ramps: VDDD following with RST_N low and VDDD at 0, each at codes 0 and 15; the clock starts only once VDDD is up |
 | overlap | benches/overlap.sp | Command pins driven directly: zero and negative dead time between every pair of devices on different rails, three releases and two trips of the clamp with a command active; prints the longest time that two such devices conduct together |
