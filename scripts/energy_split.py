@@ -35,24 +35,25 @@ def channel_block(text: str) -> tuple[int, int]:
     return start.end(), start.end() + end.start()
 
 
+# Net that a VDDH device feeds, and the part of its path that it is
+RULES = (
+    (r"(pu|sn|sp|pd)_g",           "gate"),
+    (r"(pu|sp)_active",            "flags"),
+    (r"(pu|sn|sp|pd)_hb?",         "shifter"),
+    (r"xdrv_(pu|sn|sp|pd)_\w+",    "driver"),
+)
+
+
 def group(node: str) -> str:
     """Supply group of a device by the net it feeds from VDDH."""
     if node == "OUT":
         return "load"
     if node == "hold" or node.startswith("xpor_"):
         return "clamp"
-    match = re.fullmatch(r"(pu|sn|sp|pd)_g", node)
-    if match:
-        return f"{match.group(1)}.gate"
-    match = re.fullmatch(r"(pu|sp)_active", node)
-    if match:
-        return f"{match.group(1)}.flags"
-    match = re.fullmatch(r"(pu|sn|sp|pd)_hb?", node)
-    if match:
-        return f"{match.group(1)}.shifter"
-    match = re.match(r"xdrv_(pu|sn|sp|pd)_", node)
-    if match:
-        return f"{match.group(1)}.driver"
+    for pattern, part in RULES:
+        match = re.fullmatch(pattern, node)
+        if match:
+            return f"{match.group(1)}.{part}"
     raise BenchError(f"no group for a VDDH device feeding {node}")
 
 
