@@ -31,20 +31,28 @@ Each note gives what failed, its cause and its fix, in the order met.
     was not read apart.
 
 1.3 Latch nodes kicked below VSS
-    In every channel run both latch nodes of each level shifter fell to
-    -0.15 to -0.21 V (burst bench, extracted), which set the largest |VGS|
+    In every channel run both latch nodes of each level shifter fall to
+    -0.15 to -0.21 V (burst bench, extracted), which sets the largest |VGS|
     of the switching HV devices at 3.81 V with VDDH 3.6 V: the latch PMOS
     whose gate is the kicked node. A block run of ls_dyn_release.sp with
     the extraction's wiring added to the two nodes (5 fF and 2.6 fF to
-    ground, 1.1 fF between them) showed the same -0.20 V. When a stack
+    ground, 1.1 fF between them) shows the same -0.20 V. When a stack
     pulls its node down, the other node's stack has already let go, and
     until that node's PMOS turns on nothing holds it, so the falling
     partner drags it below VSS through the on PMOS's channel and the
     wiring between the two. Two cross-coupled 0.3 um NMOS keepers, each
-    holding one node low while the other is high, take the kick to
-    -0.06 to -0.09 V in the block run and on the extracted channel. On the
-    extracted channel they cost about 0.04 pJ a cycle per shifter at tt,
-    most of it their wiring, where the block run had shown about 1%.
+    holding one node low while the other is high, took the kick to -0.06
+    to -0.10 V in the block run and on the extracted channel (commit
+    7cbcb5a, |VGS| 3.70 V at ff_hot with VDDH 3.6 V). They were taken out
+    again: on the extracted channel they cost about 0.04 pJ a cycle per
+    shifter at tt, most of it their wiring, which put the energy ratio at
+    0.6508 at ss_hot and 0.6558 at ff_hot, and they raised the lowest VDDL
+    at which the shifter switches by one 10 mV step of the clamp margin
+    bench, which took the worst trip margin at ss_cold from 28.0 mV to
+    18.0 mV, the row's limit (anctri_blocks, sample 9, VDDH 3.0 V). A
+    keeper 1.5 or 3 um long, tried in the block runs, damped less, cost
+    more and kept the same step. The kick stays, and the datasheet states
+    the measured exceedance.
 
 1.4 Energy of the level shifter on the drawn channel
     make energy-split reads 0.56 to 0.58 pJ of VDDH a cycle per shifter at

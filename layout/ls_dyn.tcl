@@ -24,7 +24,6 @@ set x_cut           6.0
 set x_clamp         8.0
 set x_latch         5.0
 set x_out           7.0
-set x_keep         10.5
 
 # Contact rows of the generated devices, relative to the device origin
 set row_input       0.095
@@ -95,7 +94,6 @@ device MNA1 sg13_hv_nmos $x_cut               $y_stack {*}$hv_stack
 device MNB1 sg13_hv_nmos [mirror $x_cut]      $y_stack {*}$hv_stack
 device MNH  sg13_hv_nmos $x_clamp             $y_stack {*}$hv_clamp
 device MND  sg13_hv_nmos [mirror $x_clamp]    $y_stack {*}$hv_clamp
-device MNX  sg13_hv_nmos $x_keep              $y_stack {*}$hv_clamp
 device MP1  sg13_hv_pmos $x_latch             $y_latch {*}$hv_latch
 device MP2  sg13_hv_pmos [mirror $x_latch]    $y_latch {*}$hv_latch
 
@@ -138,27 +136,18 @@ foreach {x y_strap} [list $x_cascode $y_vmid $x_cut $y_hold_n] {
     via2 [mirror $x] $y_strap
 }
 
-# ---------------------------------------------------------------- hold clamp and keepers
+# ---------------------------------------------------------------- hold clamp and dummy
 both metal1 8.36 0 8.62 [expr {$row + 0.08}]
 
 set y_gate [expr {$y_stack + $gate_clamp}]
 rect metal2 [expr {$x_clamp - 0.15}] $y_gate [expr {$x_clamp + 0.15}] $y_hold
 via2 $x_clamp $y_hold
 
-# Each keeper holds one latch node low while the other is high. MND's
-# gate rises to the OUT track, MNX's to the OUTB track; MNX's drain
-# steps right to a Metal1 column clear of its gate pad.
-set x_mnd [mirror $x_clamp]
-rect metal2 [expr {$x_mnd - 0.15}] $y_gate [expr {$x_mnd + 0.15}] $y_cross_out
-via1 $x_mnd $y_cross_out
-
-set x_keep_left  [expr {$x_keep - 0.49}]
-set x_keep_right [expr {$x_keep + 0.49}]
-rect metal1 [expr {$x_keep_left - 0.13}] 0 [expr {$x_keep_left + 0.13}] [expr {$row + 0.08}]
-rect metal1 [expr {$x_keep_right - 0.13}] [expr {$row - 0.08}] [expr {$x_keep_right + 0.73}] [expr {$row + 0.08}]
-rect metal1 [expr {$x_keep_right + 0.47}] [expr {$row - 0.08}] [expr {$x_keep_right + 0.73}] $y_cross_out
-rect metal2 [expr {$x_keep - 0.15}] $y_gate [expr {$x_keep + 0.15}] $y_cross_outb
-via1 $x_keep $y_cross_outb
+# The dummy gate is tied to its own source (VSS). Its unused gate via
+# keeps a larger Metal2 pad to meet M2.d.
+rect metal1 15.38 [expr {$y_gate - 0.105}] 16.24 [expr {$y_gate + 0.105}]
+rect metal1 15.38 [expr {$row - 0.08}]     15.64 [expr {$y_gate + 0.105}]
+rect metal2 15.81 [expr {$y_gate - 0.145}] 16.19 [expr {$y_gate + 0.33}]
 
 # ---------------------------------------------------------------- latch
 set row [expr {$y_latch + $row_latch}]

@@ -78,17 +78,9 @@ C {lab_pin.sym} 580 -100 0 0 {name=l33 lab=HOLD}
 C {lab_pin.sym} 620 -130 0 1 {name=l34 lab=OUT}
 C {lab_pin.sym} 620 -100 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 -70 0 1 {name=l36 lab=VSS}
-T {holds OUTB low while OUT is high, so a
-falling OUT cannot kick it below VSS} 640 60 0 0 0.15 0.15 {}
+T {dummy, equal load on OUTB} 640 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MND l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 100 0 0 {name=l37 lab=OUT}
+C {lab_pin.sym} 580 100 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 620 70 0 1 {name=l38 lab=OUTB}
 C {lab_pin.sym} 620 100 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 620 130 0 1 {name=l40 lab=VSS}
-T {holds OUT low while OUTB is high,
-the mirror of MND} 640 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MNX l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 300 0 0 {name=l41 lab=OUTB}
-C {lab_pin.sym} 620 270 0 1 {name=l42 lab=OUT}
-C {lab_pin.sym} 620 300 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 620 330 0 1 {name=l44 lab=VSS}
