@@ -29,9 +29,9 @@ unless a row says otherwise, and each names the bench that made it.
        0.35 X + Y <= 0.15 E_L.
      - ``energy`` bench at tt; ``make energy-split`` for X and Y on the
        drawn channel, whose paths share one VDDH.
-     - Covered. Ratio 0.6473 at tt on the extracted channel, under the row
-       but over the 0.63 kept as margin; X is 3.10 pJ and Y 2.96 pJ
-       (section 6).
+     - Covered. Ratio 0.6434 at tt on the extracted channel (CI run of
+       5796b0f), under the row but over the 0.63 kept as margin; X is
+       3.01 pJ and Y 2.86 pJ (section 6).
    * - R2
      - Dsw of 0.42 ns at ss_hot from slow current-limited switch gate ramps.
      - serious
@@ -337,15 +337,16 @@ time. The findings below are what the rows do not watch.
      - minor
      - The kick is the released low node of a shifter, no longer held by
        its stack, pulled below VSS through the latch PMOS's channel and
-       the two nodes' wiring while its partner falls. Two cross-coupled
-       0.3 um keepers hold each node low while the other is high
-       (doc/failures.rst 1.3).
+       the two nodes' wiring while its partner falls (doc/failures.rst
+       1.3). Cross-coupled 0.3 um keepers damped it to -0.06 to -0.10 V
+       but cost the clamp's trip margin one 10 mV step at ss_cold and
+       about 0.04 pJ a cycle per shifter, so they were taken out.
      - ``burst`` prints each gate and latch net's minimum beside its
        maximum (``stress_post.py``), at every corner and VDDH.
-     - Fixed. The latch nets' lowest voltage is -0.06 to -0.10 V and the
-       largest |VGS| 3.70 V at ff_hot with VDDH 3.6 V, 0.40 V over the
-       kit's 3.3 V rating, where it was 3.81 V (``burst``, extracted,
-       circuit of commit 7cbcb5a). The keepers cost energy (R26).
+     - Open. The burst bench prints the minima. The latch nodes fall to
+       -0.20 to -0.21 V, and the largest |VGS| is 3.81 V at VDDH 3.6 V,
+       0.51 V over the kit's 3.3 V rating (``burst``, extracted, CI run of
+       5796b0f); the datasheet states this exceedance.
    * - R25
      - The banks step 0.065 to 0.230 ns at tt against the plan's 0.12 to
        0.15 ns, and the budget was not in the pending list.
@@ -362,11 +363,11 @@ time. The findings below are what the rows do not watch.
      - Take the margin back at tt and keep every locked corner under 0.65.
      - Row ``energy_ratio_corners`` of signoff/anctri.toml on the
        ``energy`` bench at every locked corner; ``make energy-split``.
-     - Open. The ratio is 0.6473 at tt, 0.6461 at ss_cold, 0.6508 at
-       ss_hot and 0.6558 at ff_hot (``energy``, extracted, circuit of
-       commit 7cbcb5a), so the row stands in signoff/pending. The energy
-       of each path is in the datasheet (section 6.1); the four level
-       shifters take 2.36 of the paths' 6.06 pJ a cycle at tt.
+     - Open. The ratio is 0.6434 at tt, 0.6428 at ss_cold, 0.6470 at
+       ss_hot and 0.6505 at ff_hot (``energy``, extracted, CI run of
+       5796b0f), so the row stands in signoff/pending for ff_hot. The
+       energy of each path is in the datasheet (section 6.1); the four
+       level shifters take 2.19 of the paths' 5.88 pJ a cycle at tt.
 
 5. Review of the work beyond the specification
 ==============================================
@@ -456,28 +457,27 @@ keys, with the figure and the bench that made it, and are listed below.
      - Bench
    * - Energy ratio, extracted channel, tt
      - at most 0.63
-     - 0.6473 (circuit of commit 7cbcb5a); best 0.6461 before the shifter
-       keepers
+     - 0.6434 (CI run of 5796b0f)
      - ``energy``
    * - Energy ratio, every locked corner
      - under 0.65
-     - 0.6508 at ss_hot and 0.6558 at ff_hot
+     - 0.6505 at ff_hot, the others met
      - ``energy``
    * - X, PU and PD paths with level shifters, tt
      - at most 1.5 pJ per cycle
-     - 3.10 pJ
+     - 3.01 pJ
      - ``make energy-split``
    * - Y, SWN and SWP paths with level shifters, tt
      - at most 2.5 pJ per cycle
-     - 2.96 pJ
+     - 2.86 pJ
      - ``make energy-split``
    * - Level shifter, per transition, tt
      - at most 0.15 pJ
-     - 0.29 to 0.31 pJ extracted, 0.165 pJ in the block bench without wiring
+     - 0.27 to 0.29 pJ extracted, 0.165 pJ in the block bench without wiring
      - ``make energy-split``, ``benches/blocks/ls_dyn_release.sp``
    * - Trim step of each bank, tt
      - 0.10 to 0.15 ns, every step positive
-     - 0.065 to 0.230 ns (CI run of 6375768)
+     - 0.042 to 0.277 ns (CI run of 5796b0f)
      - ``trim_step``
    * - Wiring on a delay cell's timing node
      - under 10% of the base load
@@ -485,12 +485,14 @@ keys, with the figure and the bench that made it, and are listed below.
      - extraction of the drawn trim_delay
    * - One 8-cycle channel run, one core
      - at most 60 s, extracted
-     - 217 s with the power-up, 163 to 197 s from the powered start
+     - 145 to 184 s with the power-up, at most 210 s from the powered start
      - ``burst`` (``cpu_s``), ``trim`` (``run_cpu_max_s``)
    * - Whole CI run
      - at most 150 CPU-minutes
-     - 157 CPU-minutes, 1,758 s of wall time (CI run of 6375768)
+     - 257 CPU-minutes, 3,164 s of wall time (CI run of 5796b0f)
      - .ci/run (``times``)
 
 The run time of a channel run was read with several runs sharing the
-eight cores. A lone run of this version was not timed.
+eight cores. A lone burst at tt took 196 s (circuit of commit 7cbcb5a) on
+the machine of the CI run of 5796b0f, which ran bursts about twice as
+slowly as the machine of the CI run of 6375768.

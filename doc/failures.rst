@@ -55,8 +55,9 @@ Each note gives what failed, its cause and its fix, in the order met.
     the measured exceedance.
 
 1.4 Energy of the level shifter on the drawn channel
-    make energy-split reads 0.56 to 0.58 pJ of VDDH a cycle per shifter at
-    tt on the extracted channel before the keepers of 1.3, which is
+    scripts/energy_split.py, the bench of make energy-split, read 0.56 to
+    0.58 pJ of VDDH a cycle per shifter at tt on the extraction of commit
+    2f6b90a, before the changes of 1.3 and 6.4, which is
     0.28 pJ a transition against the 0.165 pJ of the block bench without
     wiring. The block bench with the extraction's wiring on the two nodes
     gives 0.29 pJ. Each transition charges one node, and the latch PMOS on
@@ -403,18 +404,18 @@ Each note gives what failed, its cause and its fix, in the order met.
     To lighten the level shifter's output node, the series PMOS of each
     driver's first stage were halved to 0.6 um and the drv_pgate NMOS to
     0.3 um, which took the block bench with the extraction's wiring from
-    0.291 to 0.270 pJ a transition. Together with the keepers of 1.3, the
-    extracted channel at tt then read (make energy-split, both runs with
-    the 0.25 ns ceiling of 5.22): the PU and SWP drivers 0.227 down to
-    0.188 pJ a cycle, the SWN and PD drivers 0.353 down to 0.340 pJ, but
-    the PU and SWP gates 0.025 pJ up, because the slower first-stage node
-    sets a longer crowbar in the last stage, and every shifter 0.013 to
-    0.031 pJ up. The energy ratio went from 0.6469 to 0.6473, and the
-    switch skew at mid codes from +0.034 to -0.053 ns at tt, since the
-    SWN and SWP drivers are different cells and changed unequally. Kept,
-    because by these figures the keepers alone, about 0.04 pJ a cycle for
-    each shifter, would take the ratio at tt to about 0.650 (an estimate,
-    not run). The energy margin stays missed (signoff/pending).
+    0.291 to 0.270 pJ a transition. On the extracted channel at tt
+    (scripts/energy_split.py on the extraction of commit 2f6b90a, and make
+    energy-split on commit 5796b0f, both with the 0.25 ns ceiling of 5.22)
+    the shifters fell from
+    0.562 to 0.584 pJ a cycle to 0.535 to 0.570 pJ, the PU and SWP drivers
+    from 0.227 to 0.186 pJ and the SWN and PD drivers from 0.353 to
+    0.335 pJ, while the PU and SWP gates rose by 0.025 pJ, because the
+    slower first-stage node sets a longer crowbar in the last stage. The
+    energy ratio went from 0.6469 to 0.6434. The switch skew at mid codes
+    moved from +0.034 to -0.064 ns at tt, since the SWN and SWP
+    drivers are different cells and changed unequally. Kept, but the
+    0.63 margin stays missed (signoff/pending).
 
 7. Channel model
 ================

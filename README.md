@@ -37,7 +37,7 @@ The leaf cells are listed in the table below.
 | Cell | Domain | Function |
 |---|---|---|
 | `trim_delay` | VDDL | Delays the turn-on edge through a starved node loaded by a base and a 1, 2, 4, 8 bank of cap_cmim units, and passes the turn-off edge fast. A PMOS takes each bit's bottom plates to VDDL, so an off unit's plate rests at VDDL and an idle gap does not move the first edge |
-| `ls_dyn` | VDDH | Latching level shifter with LV inputs under a cascode at VMID, and two cross-coupled NMOS keepers that hold the low node while its partner falls. HOLD forces it and cuts its stacks, so it draws no current while held |
+| `ls_dyn` | VDDH | Latching level shifter with LV inputs under a cascode at VMID. HOLD forces it and cuts its stacks, so it draws no current while held |
 | `drv_pgate` | VDDH | Two-stage driver of the pull-up and SWP gates, forced off by HOLD |
 | `drv_ngate` | VDDH | Three-stage driver of the SWN and pull-down gates, forced off (SWN) or on (pull-down) by the hold pair |
 | `out_stage` | VDDH | sg13_hv PMOS pull-up, NMOS pull-down, and the switch to VMID as an NMOS half (0 to VMID) and a PMOS half (VDDH to VMID) with separate gates |
@@ -76,7 +76,7 @@ The channel is specified over the conditions below.
 
 The sign-off corners are tt (27 C, VDDL 1.2 V, VDDH 3.3 V), ss_cold (-20 C, 1.08 V, 3.0 V), ss_hot (85 C, 1.08 V, 3.0 V) and ff_hot (85 C, 1.32 V, 3.6 V), with the kit's worst-case passives at the slow corners and best-case at the fast one. The 8-cycle burst also runs at VDDH 3.0 and 3.6 V at every corner.
 
-The kit rates its HV gates at 3.3 V. At VDDH 3.6 V every HV gate sees up to 3.6 V, 0.3 V over the rating, and the largest |VGS| of the switching HV devices in the burst bench is 3.81 V at tt and ff_hot and 3.80 V at ss_cold and ss_hot (extracted, the CI run of 6375768). The specification's range is kept, and every device that sees VDDH is drawn at the rated length (0.6 um NMOS, 0.5 um PMOS).
+The kit rates its HV gates at 3.3 V. At VDDH 3.6 V every HV gate sees up to 3.6 V, 0.3 V over the rating, and the largest |VGS| of the switching HV devices in the burst bench is 3.81 V at tt, ss_cold and ff_hot and 3.80 V at ss_hot, 0.51 V over the rating (extracted, the CI run of 5796b0f). The extra 0.21 V comes from the level shifters' latch nodes, which fall to -0.20 to -0.21 V while their partner node falls (doc/failures.rst 1.3); the gate nets of the output devices stay between -0.09 V and 0.07 V above VDDH. The burst bench prints each of these nets' lowest and highest voltage. The specification's range is kept, and every device that sees VDDH is drawn at the rated length (0.6 um NMOS, 0.5 um PMOS).
 
 ## 4. Operation
 
@@ -92,34 +92,35 @@ VMID must follow VDDH/2 when the supplies go down, and must never stand more tha
 
 ## 6. Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone (the CI run of 6375768), on the extracted channel (capacitance only), at the corner given and from the bench named in the last column, unless a row names the schematic or another run. Every row of the specification is met. The -46 dBc stretch of HD2 is missed at ss_cold by 0.19 dB.
+Every figure in this section comes from one run of `.ci/run` on a clean clone (the CI run of 5796b0f), on the extracted channel (capacitance only), at the corner given and from the bench named in the last column, unless a row names the schematic or another run. Every row of the specification is met, and so are both stretch rows. The project's row that holds the energy ratio under 0.65 at every locked corner is missed at ff_hot by 0.0005.
 
 The specification's rows and the figures around them are listed in the table below.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| HD2 before trim, mid codes (dBc) | -46.6 | -44.4 | -44.0 | -43.1 |  | extracted | trim |
-| HD2 after trim (dBc) | -63.6 | -45.8 | -58.2 | -56.7 | at most -40 (stretch -46) | extracted | trim |
-| HD2 after trim, 3 fixed-seed mismatch samples at tt (dBc) | -57.3, -70.0, -52.9 |  |  |  | at most -40 | extracted | trim |
-| Model HD2 at mid codes (dBc) | -46.0 | -45.5 | -43.6 | -43.2 |  | model | trim |
-| Model against extracted HD2 at mid codes (dB) | 0.63 | 1.09 | 0.34 | 0.09 | at most 2 | model, extracted | trim |
-| Model's pair, TRIM_UP and TRIM_DN | 9, 6 | 9, 8 | 9, 7 | 10, 5 |  | model | trim |
-| Chosen codes TRIM_UP, TRIM_DN | 9, 6 | 9, 8 | 9, 7 | 10, 6 |  | extracted | trim |
-| HD3 at the chosen codes (dBc) | -47.9 | -45.4 | -42.3 | -64.3 | at most -30 | extracted | trim |
-| Worst 10-90% time (ns) | 2.53 | 3.04 | 3.86 | 2.47 | at most 8 | extracted | trim |
-| Dsw, area-equivalent switch skew and Dpn at the chosen codes (ns) | 0.000, -0.026, 0.067 | 0.100, 0.192, 0.185 | 0.064, -0.002, 0.137 | -0.029, -0.150, 0.000 |  | extracted | trim |
-| Search runs, channel runs | 5, 7 | 5, 6 | 5, 7 | 8, 10 | at most 8 search runs | extracted | trim |
-| HD2 with codes chosen at 27 C (dBc) | | -45.3 | -58.2 | -56.7 | at most -40 (stretch) | extracted | held |
+| HD2 before trim, mid codes (dBc) | -43.9 | -43.4 | -40.3 | -41.1 |  | extracted | trim |
+| HD2 after trim (dBc) | -76.0 | -48.3 | -58.3 | -53.0 | at most -40 (stretch -46) | extracted | trim |
+| HD2 after trim, 3 fixed-seed mismatch samples at tt (dBc) | -56.2, -71.8, -64.9 |  |  |  | at most -40 | extracted | trim |
+| Model HD2 at mid codes (dBc) | -44.2 | -44.1 | -40.3 | -41.6 |  | model | trim |
+| Model against extracted HD2 at mid codes (dB) | 0.31 | 0.67 | 0.05 | 0.51 | at most 2 | model, extracted | trim |
+| Model's pair, TRIM_UP and TRIM_DN | 10, 6 | 9, 7 | 9, 6 | 11, 5 |  | model | trim |
+| Chosen codes TRIM_UP, TRIM_DN | 10, 6 | 9, 7 | 9, 6 | 11, 5 |  | extracted | trim |
+| HD3 at the chosen codes (dBc) | -52.9 | -42.9 | -40.1 | -62.4 | at most -30 | extracted | trim |
+| Worst 10-90% time (ns) | 2.53 | 3.05 | 3.82 | 2.48 | at most 8 | extracted | trim |
+| Dsw, area-equivalent switch skew and Dpn at the chosen codes (ns) | -0.064, -0.092, 0.007 | -0.012, 0.076, 0.149 | -0.059, -0.119, 0.100 | -0.106, -0.228, -0.064 |  | extracted | trim |
+| Search runs, channel runs | 5, 8 | 5, 8 | 5, 8 | 5, 8 | at most 8 search runs | extracted | trim |
+| HD2 with codes chosen at 27 C (dBc) | | -48.1 | -58.3 | -53.0 | at most -40 (stretch) | extracted | held |
 | Good cycles of 8 at VDDH 3.0 and 3.6 V (and 3.3 V at tt) | 8/8/8 | 8/8 | 8/8 | 8/8 | exactly 8 | extracted | burst |
-| Clamp release from the start of the run (ns), VDDH 3.0 and 3.6 V; VDDL is up at 220 ns | 578/567 | 719/970 | 777/810 | 571/538 | before START at 1150 ns | extracted | burst |
-| Largest VGS of the switching HV devices (V), VDDH 3.6 V | 3.81 | 3.80 | 3.80 | 3.81 | | extracted | burst |
-| Net energy per cycle, 3-level over 2-level | 0.646 | | | | at most 0.65 | extracted | energy |
-| 3-level and 2-level energy per cycle (pJ) | 20.21, 31.27 | | | | | extracted | energy |
-| Analog power, continuous 3-level (uW) | 176 | | | | at most 350 | extracted | energy |
-| Largest step, TRIM_UP and TRIM_DN (ns) | 0.217, 0.230 | | | | at most 0.3 | extracted | trim_step |
-| Smallest signed step, TRIM_UP and TRIM_DN (ns) | 0.065, 0.067 | | | | at least 0.01 (own row) | extracted | trim_step |
-| Range about mid code, TRIM_UP and TRIM_DN (ns) | 0.703, 0.703 | | | | at least 0.6 | extracted | trim_step |
-| Highest OUT while VDDL ramps (V) | 3.9e-9 | 2.8e-9 | 1.9e-8 | 1.4e-7 | at most 0.1 | extracted | por |
+| Clamp release from the start of the run (ns), VDDH 3.0 and 3.6 V; VDDL is up at 220 ns | 574/563 | 715/967 | 772/805 | 567/533 | before START at 1150 ns | extracted | burst |
+| Largest VGS of the switching HV devices (V), VDDH 3.6 V | 3.81 | 3.81 | 3.80 | 3.81 | | extracted | burst |
+| Lowest voltage of a level-shifter latch node (V), VDDH 3.6 V | -0.21 | -0.21 | -0.20 | -0.21 | | extracted | burst |
+| Net energy per cycle, 3-level over 2-level | 0.643 | 0.643 | 0.647 | 0.6505 | at most 0.65 at tt; under 0.65 (own row) | extracted | energy |
+| 3-level and 2-level energy per cycle (pJ) | 20.15, 31.32 | 16.58, 25.80 | 16.69, 25.80 | 24.35, 37.44 | | extracted | energy |
+| Analog power, continuous 3-level (uW) | 176 | 144 | 145 | 215 | at most 350 at tt | extracted | energy |
+| Largest step, TRIM_UP and TRIM_DN (ns) | 0.277, 0.222 | | | | at most 0.3 | extracted | trim_step |
+| Smallest signed step, TRIM_UP and TRIM_DN (ns) | 0.066, 0.042 | | | | at least 0.01 (own row) | extracted | trim_step |
+| Range about mid code, TRIM_UP and TRIM_DN (ns) | 0.695, 0.712 | | | | at least 0.6 | extracted | trim_step |
+| Highest OUT while VDDL ramps (V) | 3.7e-9 | 2.8e-9 | 1.9e-8 | 1.4e-7 | at most 0.1 | extracted | por |
 | Largest 1 us supply current while VDDL ramps (uA) | 2.41 | 2.17 | 1.73 | 2.98 | at most 10 | extracted | por |
 | Longest time two devices on different rails conduct together (ns) | 0 | 0 | 0 | 0 | 0 (own row) | extracted | overlap |
 | Idle current of the released channel (uA) | 0.51 | 0.44 | | 0.69 | at most 10 (own row) | extracted | idle |
@@ -128,9 +129,9 @@ The specification's rows and the figures around them are listed in the table bel
 | Routing violations of the sequencer | 0 | | | | 0 | routed sequencer | flow |
 | Channel area (um2), against the 62,500 um2 element | 11,352 | | | | at most 62,500 | drawn layout | layout |
 
-An HD2 figure below about -55 dBc marks a null that the search found, and HD2 is read to about 0.5 dB near -50 dBc. Sign-off's report calls these rows met "on the schematic", because the six leaf cells are listed as schematics in its library. The channel that holds them is the flat extraction of the drawn layout, whose netlist in every run begins "anctri_channel, extracted by Magic", so the leaves' schematics are not simulated. At ss_cold the area-equivalent switch skew at the chosen codes is 0.19 ns, which the two banks cannot take out (design review R20), so HD2 stays near -46 dBc there.
+An HD2 figure below about -55 dBc marks a null that the search found, and HD2 is read to about 0.5 dB near -50 dBc. Sign-off's report calls these rows met "on the schematic", because the six leaf cells are listed as schematics in its library. The channel that holds them is the flat extraction of the drawn layout, whose netlist in every run begins "anctri_channel, extracted by Magic", so the leaves' schematics are not simulated. The area-equivalent switch skew at the chosen codes, which the two banks cannot take out (design review R21), is largest at ff_hot (-0.23 ns), where it holds HD2 after trim near -53 dBc, and 0.08 ns at ss_cold, which was the weakest corner with 0.19 ns before the drivers' input devices were halved (doc/failures.rst 6.4). The largest TRIM_UP step was 0.217 ns before the drivers' input devices were halved and is 0.277 ns now, although the delay cells are unchanged; where the 0.06 ns comes from was not read apart, and the row keeps 0.023 ns.
 
-The whole CI run took 1,758 s of wall time and 157 CPU-minutes (.ci/run's own count), against the plan's budget of 150 CPU-minutes, which stands in signoff/pending. One 8-cycle channel run took 75 to 99 s of CPU in the burst bench and at most 110 s in the trim bench.
+The whole CI run took 3,164 s of wall time and 257 CPU-minutes (.ci/run's own count; make mismatch and make skewed ran beside its last two configurations), against the plan's budget of 150 CPU-minutes, which stands in signoff/pending. One 8-cycle channel run took 145 to 184 s of CPU in the burst bench, with its microsecond of power-up, and at most 210 s in the trim bench, whose runs start powered. The CI run of 6375768, on another machine, had taken 75 to 99 s for the same burst and 157 CPU-minutes in all; on this machine a burst at tt took 196 s alone (circuit of commit 7cbcb5a).
 
 The project's own configurations gave the figures below in the same run. The clamp and crossed figures come from the leaf schematics.
 
@@ -143,35 +144,35 @@ The project's own configurations gave the figures below in the same run. The cla
 | Level-shifter delay at VDDL 0.94 V, sf_hot / fs_hot (ns, schematic) | 0.70 / 0.47 | at most 2 | anctri_crossed, shifter |
 | Smallest signed trim step, VDDD 0.24 V under / over VDDL (ns, schematic) | 0.133 / 0.167 | at least 0.01 | anctri_crossed, delay |
 
-The burst at tt is shown below (burst bench of the CI run of 6375768, extracted channel, drawn by scripts/plot_burst.py). `make burst` draws it again.
+The burst at tt is shown below (burst bench of the CI run of 5796b0f, extracted channel, drawn by scripts/plot_burst.py). `make burst` draws it again.
 
 ![8-cycle burst at tt](doc/burst_tt.png)
 
-The power and energy figures are those of the energy bench in the table above: 176 uW of analog power while pulsing continuously in 3-level mode at tt, against 350 uW, and 20.21 pJ per cycle in 3-level mode against 31.27 pJ in 2-level mode, a ratio of 0.646 against 0.65. The plan kept the ratio at 0.63 as margin, which the drawn channel misses (signoff/pending).
+The power and energy figures are those of the energy bench in the table above: 176 uW of analog power while pulsing continuously in 3-level mode at tt, against 350 uW, and 20.15 pJ per cycle in 3-level mode against 31.32 pJ in 2-level mode, a ratio of 0.643 against 0.65. The plan kept the ratio at 0.63 as margin, which the drawn channel misses, and holds it under 0.65 at every locked corner, which ff_hot misses at 0.6505 (signoff/pending).
 
 ### 6.1 Energy by path
 
-Each path's VDDH energy per cycle at tt is listed below (`make energy-split`, doc/records/energy_split.txt, extracted channel, made on commit 7cbcb5a). The bench runs the energy bench on a copy of the extraction in which every device that feeds from VDDH takes its current through a sensed rail of its group: the output device's gate is the driver's last stage, the driver its inner stages, the shifter its latch and the flags the on-sense inverter of a PMOS gate. The SWN and PD gate nets are their own flags, so the interlock's part of each is taken from their gate areas and moved to the flag column, while their wiring stays with the gate. The pull-up's own current into the load is 14.09 pJ in 3-level mode and 28.11 pJ in 2-level mode, and the clamp draws 0.20 pJ in either mode.
+Each path's VDDH energy per cycle at tt is listed below (`make energy-split`, doc/records/energy_split.txt, extracted channel, made on commit 5796b0f). The bench runs the energy bench on a copy of the extraction in which every device that feeds from VDDH takes its current through a sensed rail of its group: the output device's gate is the driver's last stage, the driver its inner stages, the shifter its latch and the flags the on-sense inverter of a PMOS gate. The SWN and PD gate nets are their own flags, so the interlock's part of each is taken from their gate areas and moved to the flag column, while their wiring stays with the gate. The pull-up's own current into the load is 14.09 pJ in 3-level mode and 28.11 pJ in 2-level mode, and the clamp draws 0.20 pJ in either mode. The energy bench in the same run read 20.15 pJ, 31.32 pJ and a ratio of 0.6434.
 
 | Path, 3-level mode (pJ) | Output device gate | Driver | Level shifter | Interlock flags | Total |
 |---|---|---|---|---|---|
-| PU | 0.563 | 0.189 | 0.575 | 0.281 | 1.607 |
-| SWN | 0.327 | 0.340 | 0.612 | 0.107 | 1.386 |
-| SWP | 0.584 | 0.189 | 0.576 | 0.221 | 1.570 |
-| PD | 0.308 | 0.338 | 0.598 | 0.252 | 1.495 |
-| All four | 1.782 | 1.056 | 2.361 | 0.861 | 6.057 |
+| PU | 0.563 | 0.186 | 0.535 | 0.281 | 1.565 |
+| SWN | 0.327 | 0.336 | 0.570 | 0.107 | 1.339 |
+| SWP | 0.582 | 0.186 | 0.535 | 0.221 | 1.525 |
+| PD | 0.308 | 0.333 | 0.553 | 0.252 | 1.446 |
+| All four | 1.780 | 1.041 | 2.193 | 0.861 | 5.875 |
 
-In 2-level mode the switch paths are idle and the PU and PD paths take 1.616 and 1.504 pJ, 3.121 pJ in all. The four level shifters are the largest share. Each of their transitions charges one latch node, and the latch PMOS on the falling node conducts until the other node has risen, so their energy follows the two nodes' capacitance, of which about half is wiring (doc/failures.rst 1.4). The wiring on the gate and flag nets is 8.0 fF on the PU gate, 19.3 fF on the SWN gate, 11.9 fF on the SWP gate, 22.7 fF on the PD gate, 14.3 fF on the PU flag and 12.0 fF on the SWP flag. The plan's X (PU and PD paths with their shifters) is 3.10 pJ against 1.5 pJ and its Y (SWN and SWP paths) 2.96 pJ against 2.5 pJ.
+In 2-level mode the switch paths are idle and the PU and PD paths take 1.573 and 1.455 pJ, 3.030 pJ in all. The four level shifters are the largest share. Each of their transitions charges one latch node, and the latch PMOS on the falling node conducts until the other node has risen, so their energy follows the two nodes' capacitance, of which about half is wiring (doc/failures.rst 1.4). The wiring on the gate and flag nets is 8.0 fF on the PU gate, 19.3 fF on the SWN gate, 11.9 fF on the SWP gate, 22.7 fF on the PD gate, 14.3 fF on the PU flag and 12.0 fF on the SWP flag. The plan's X (PU and PD paths with their shifters) is 3.01 pJ against 1.5 pJ and its Y (SWN and SWP paths) 2.86 pJ against 2.5 pJ.
 
 ## 7. Trim
 
-Each trimmed edge moves with its bank code as below (trim_step bench of the CI run of 6375768, extracted channel, tt). The steps are uneven because the timing node's delay grows less than in proportion to its load, and every step is positive. `make trim-step` draws it again.
+Each trimmed edge moves with its bank code as below (trim_step bench of the CI run of 5796b0f, extracted channel, tt). The steps are uneven because the timing node's delay grows less than in proportion to its load, and every step is positive. `make trim-step` draws it again.
 
 ![trim step at tt](doc/trim_step_tt.png)
 
-The trim bench is production trim on one channel. It first makes the model's stepped-code run of the extracted channel and sweeps the model over all 256 code pairs (section 8). The model's pair is the one with the lowest HD2 or, within 1 dB of it, the pair whose code sum is nearest 16, which keeps the dwell error and HD3 low along the valley of equal code difference where the model's HD2 is nearly flat. Pairs whose model HD3 lies within 10 dB of the -30 dBc row are left out of the choice while any other remains. The bench then measures HD2 at mid codes, which is the figure before trim, and searches from the model's pair on the extracted channel: it measures the pair and its four neighbours, moves to the best, preferring within 0.2 dB the code sum nearest 16, and repeats until the centre is best, with at most 8 channel runs. In the CI run the search took 5, 5, 5 and 8 runs at tt, ss_cold, ss_hot and ff_hot, and proved its centre best at every corner.
+The trim bench is production trim on one channel. It first makes the model's stepped-code run of the extracted channel and sweeps the model over all 256 code pairs (section 8). The model's pair is the one with the lowest HD2 or, within 1 dB of it, the pair whose code sum is nearest 16, which keeps the dwell error and HD3 low along the valley of equal code difference where the model's HD2 is nearly flat. Pairs whose model HD3 lies within 10 dB of the -30 dBc row are left out of the choice while any other remains. The bench then measures HD2 at mid codes, which is the figure before trim, and searches from the model's pair on the extracted channel: it measures the pair and its four neighbours, moves to the best, preferring within 0.2 dB the code sum nearest 16, and repeats until the centre is best, with at most 8 channel runs. In the CI run the search took 5 runs at every corner and on each of the three mismatch samples, and proved its centre best every time. Each bench also makes one power-up run of its own, so the trim bench makes 8 channel runs in all.
 
-Production trim of fixed-seed mismatch samples is `make trim` (doc/records/production_trim.txt, extracted channel, made on commit 6375768, the commit of the CI run). Each sample is named by its mismatch seed, and seeds 1 to 20 at tt are the samples of `make mismatch`, whose HD2 before trim it repeats to the last digit. The spread before and after trim is given below, failures included. The search runs are given as the number of runs with the count of samples in parentheses.
+Production trim of fixed-seed mismatch samples is `make trim` (doc/records/production_trim.txt, extracted channel, made on commit 6375768, on the circuit before the drivers' input devices were halved). Each sample is named by its mismatch seed, and seeds 1 to 20 at tt are the samples of `make mismatch`, whose HD2 before trim it repeats to the last digit. The spread before and after trim is given below, failures included. The search runs are given as the number of runs with the count of samples in parentheses.
 
 | Corner | Samples (seeds) | HD2 before trim, mid codes: mean, sigma, range (dBc) | HD2 after trim: mean, sigma, range (dBc) | Worst HD3 after trim (dBc) | Worst model error (dB) | Failed | Search runs |
 |---|---|---|---|---|---|---|---|
@@ -181,7 +182,7 @@ Production trim of fixed-seed mismatch samples is `make trim` (doc/records/produ
 
 ![HD2 before and after production trim](doc/trim_histogram.png)
 
-Every sample meets the -40 dBc row after trim, and every one of the 25 samples at tt and ff_hot reaches -52.5 dBc or better. At ss_cold the area-equivalent switch skew keeps HD2 after trim between -49.3 and -42.2 dBc, as on the nominal corner. The model's error at mid codes stayed within 2 dB on 29 of the 30 samples and reached 2.13 dB on seed 4 at ss_cold. A first run on commit 1d26661, before the model's pick left out pairs near the HD3 row, trimmed seed 19 at tt to codes 3, 1 with HD3 -31.7 dBc (doc/failures.rst 7.7); this run takes it to codes 10, 7 with HD2 -78.8 dBc and HD3 -55.2 dBc.
+Every sample meets the -40 dBc row after trim, and every one of the 25 samples at tt and ff_hot reaches -52.5 dBc or better. On that circuit the area-equivalent switch skew kept HD2 after trim at ss_cold between -49.3 and -42.2 dBc, as on its nominal corner (-45.8 dBc); the nominal corner now reads -48.3 dBc, and the samples were not trimmed again. The model's error at mid codes stayed within 2 dB on 29 of the 30 samples and reached 2.13 dB on seed 4 at ss_cold. A first run on commit 1d26661, before the model's pick left out pairs near the HD3 row, trimmed seed 19 at tt to codes 3, 1 with HD3 -31.7 dBc (doc/failures.rst 7.7); this run takes it to codes 10, 7 with HD2 -78.8 dBc and HD3 -55.2 dBc.
 
 ## 8. Channel model
 
@@ -202,16 +203,16 @@ The parameters come from one run of the extracted channel that the trim bench ma
 | Held offset | Level over the last 2 ns of the plateau less its rail |
 | VDDH, VMID | Mean over the four middle cycles |
 
-The model agrees with the extracted channel on HD2 at mid codes before trim, the specification's row, as below (trim bench, the CI run of 6375768). The model's HD2 runs in Verilator for the sweep over 256 pairs, about 300 times faster than Icarus, and in Icarus for mid codes and the predicted pair. The two must agree within 0.01 dB, or the bench fails.
+The model agrees with the extracted channel on HD2 at mid codes before trim, the specification's row, as below (trim bench, the CI run of 5796b0f). The model's HD2 runs in Verilator for the sweep over 256 pairs, about 300 times faster than Icarus, and in Icarus for mid codes and the predicted pair. The two must agree within 0.01 dB, or the bench fails.
 
 | Corner | Extracted HD2, mid codes (dBc) | Model HD2, mid codes (dBc) | Difference (dB) | Model's pair | Model HD2 there (dBc) |
 |---|---|---|---|---|---|
-| tt | -46.6 | -46.0 | 0.63 | 9, 6 | -61.6 |
-| ss_cold | -44.4 | -45.5 | 1.09 | 9, 8 | -47.6 |
-| ss_hot | -44.0 | -43.6 | 0.34 | 9, 7 | -58.9 |
-| ff_hot | -43.1 | -43.2 | 0.09 | 10, 5 | -57.6 |
+| tt | -43.9 | -44.2 | 0.31 | 10, 6 | -74.7 |
+| ss_cold | -43.4 | -44.1 | 0.67 | 9, 7 | -50.4 |
+| ss_hot | -40.3 | -40.3 | 0.05 | 9, 6 | -67.3 |
+| ff_hot | -41.1 | -41.6 | 0.51 | 11, 5 | -53.1 |
 
-The sweep over all 256 pairs at the four locked corners and at sf and fs is `make sweep` (doc/records/model_sweep.txt, model with parameters from the extracted channel, made on commit 1d26661). It is shown below, each corner's predicted pair marked.
+The sweep over all 256 pairs at the four locked corners and at sf and fs is `make sweep` (doc/records/model_sweep.txt, model with parameters from the extracted channel, made on commit 1d26661, on the circuit before the drivers' input devices were halved). It is shown below, each corner's predicted pair marked.
 
 | Corner | Extracted HD2, mid codes (dBc) | Model HD2, mid codes (dBc) | Difference (dB) | Model's pair | Model HD2 there (dBc) |
 |---|---|---|---|---|---|
@@ -230,7 +231,7 @@ The sweep over all 256 pairs at the four locked corners and at sf and fs is `mak
 
 The sequencer `anctri_seq` (rtl/anctri_seq.sv) holds the burst count and the dwell and decodes its level into the four one-hot commands with break-before-make from both clock edges. Its testbench (tb/anctri_seq_tb.sv, in Icarus) drives the model with it and checks the commands and the model's output level at the end of every phase for every DWELL code, bursts of 1, 2, 8 and 15 cycles, continuous mode, EN low in every level, START during a burst, and reset in every level with the clock running and with it stopped. It makes 1,966 checks of the commands and 1,995 of the output, and a reset test counts unknown outputs from the reset edge.
 
-The sequencer goes through the kit's stock OpenROAD flow by one script (scripts/flow_bench.sh, flow/), at 100 MHz with the slow and fast Liberty corners and a 5% derate. The routed design is timed once at each corner with its extracted parasitics. Its figures are listed below (flow bench, the CI run of 6375768).
+The sequencer goes through the kit's stock OpenROAD flow by one script (scripts/flow_bench.sh, flow/), at 100 MHz with the slow and fast Liberty corners and a 5% derate. The routed design is timed once at each corner with its extracted parasitics. Its figures are listed below (flow bench, the CI run of 5796b0f).
 
 | Figure | Slow corner | Fast corner | Limit |
 |---|---|---|---|
@@ -244,13 +245,13 @@ The worst setup path runs from the falling-edge level register to PD_CMD_N, beca
 
 ## 10. Layout
 
-The channel is drawn in Magic from one Tcl script a leaf and one for the channel (layout/), built by `make layout`. It is 119.5 um x 95.0 um, 11,352 um2 (anctri_channel configuration, the CI run of 6375768), or 18% of the 62,500 um2 of the 250 um x 250 um element, and sits within the plan's 120 um x 120 um. The picture below comes from `make layout-png`. The four command paths are tiles of 24 um side by side, PU, SWN, SWP and PD from the left, each a delay cell (bottom), a level shifter and a gate driver. The output stage lies across their top with OUT and VMID on wide Metal3 between its PMOS and NMOS rows, and the clamp stands at the right. Each trim bank is an array of identical 1.5 um cap_cmim units in which each bit's units are spread about the centre, within a ring of dummy units, and the four delay cells are one drawn cell in one orientation. The switch halves are placed as mirror images about the centre line of the output stage. Their drivers are not mirror images: the SWN driver drives an NMOS and the SWP driver a PMOS, so they are two different cells.
+The channel is drawn in Magic from one Tcl script a leaf and one for the channel (layout/), built by `make layout`. It is 119.5 um x 95.0 um, 11,352 um2 (anctri_channel configuration, the CI run of 5796b0f), or 18% of the 62,500 um2 of the 250 um x 250 um element, and sits within the plan's 120 um x 120 um. The picture below comes from `make layout-png`. The four command paths are tiles of 24 um side by side, PU, SWN, SWP and PD from the left, each a delay cell (bottom), a level shifter and a gate driver. The output stage lies across their top with OUT and VMID on wide Metal3 between its PMOS and NMOS rows, and the clamp stands at the right. Each trim bank is an array of identical 1.5 um cap_cmim units in which each bit's units are spread about the centre, within a ring of dummy units, and the four delay cells are one drawn cell in one orientation. The switch halves are placed as mirror images about the centre line of the output stage. Their drivers are not mirror images: the SWN driver drives an NMOS and the SWP driver a PMOS, so they are two different cells.
 
 ![drawn channel](doc/layout.png)
 
 ## 11. Records
 
-Runs too long for CI are make targets whose results are committed in doc/records/, failures too. The records of make sweep, make trim and make fault-model name the commit they were made on, and this datasheet names it for every record that it quotes.
+Runs too long for CI are make targets whose results are committed in doc/records/, failures too. The records of make sweep, make trim, make fault-model and make energy-split name the commit they were made on, and this datasheet names it for every record that it quotes. Commit 7cbcb5a halved the input devices of the gate drivers' first stages, which moved every path's delay a little. Only the record of make energy-split, and those of any target that this datasheet names with a later commit, come from this circuit; the others were made on the circuit before it and are kept as made.
 
 | Command | Record | Source |
 |---|---|---|
@@ -293,7 +294,7 @@ The configurations are listed in the table below.
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| signoff/anctri.toml | models | Every locked row of the specification (signoff/anctri.limits.toml, copied from the lock), on the extracted channel, the project's rows on the overlap bench and on the trim banks' signed steps, and two planted faults |
+| signoff/anctri.toml | models | Every locked row of the specification (signoff/anctri.limits.toml, copied from the lock), on the extracted channel, the project's rows on the overlap bench, on the trim banks' signed steps and on the energy ratio at every locked corner, and two planted faults |
 | signoff/anctri_channel.toml | analog | The drawn channel and its leaves: DRC in the kit's deck, LVS, the area and the idle current, and the planted layout fault |
 | signoff/anctri_blocks.toml | models | The clamp's margins over ten fixed-seed mismatch samples at ss_cold, VDDH 3.0 and 3.6 V, and a planted circuit fault |
 | signoff/anctri_crossed.toml | models | Block benches at the crossings that the locked corners leave out, with the rows kept from them |
@@ -315,13 +316,13 @@ The benches are listed in the table below. The burst, energy, trim_step, por and
 
 A device conducts in the overlap bench when its gate drive exceeds the constant-current threshold (100 nA x W/L) of a replica of its own kind in the bench. HD2 and HD3 are single-bin DFTs over the four middle cycles of the 8-cycle burst (anctri/measure.py), which also prints the area-equivalent switch skew beside Dsw and counts pulses after the burst apart. The measurement, the step moments, the model's fit and the model itself have tests of known answer in tests/ (a step of known delay and time constant, a known skew against the phasor formula, held mid levels against their Fourier series, garbled input that must fail). The block benches in benches/blocks/ run one leaf cell, loaded by its next stage, at one corner with `scripts/block_run.sh DECK CORNER [VDDH]` (with `EXTRACTED=1`, on the leaves' extraction instead of their schematics), or under sign-off in the block and crossed configurations.
 
-Each planted fault is a patch that sign-off applies to a copy of the project, whose first lines say that it is a deliberate test bug. They are listed below, with what caught each in the CI run of 6375768.
+Each planted fault is a patch that sign-off applies to a copy of the project, whose first lines say that it is a deliberate test bug. They are listed below, with what caught each in the CI run of 5796b0f.
 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
-| tests/faults/bank_bits.patch | The bank switches of bits 2 and 3 take each other's select line, in the schematic and the layout alike, so the bank steps 1, 2, 8, 4 units. The model's delays move with it (doc/records/fault_bank_bits_model.txt) | step_up: largest step 0.753 ns against 0.3 ns, where the step from code 7 to 8 runs back by 0.753 ns | anctri |
+| tests/faults/bank_bits.patch | The bank switches of bits 2 and 3 take each other's select line, in the schematic and the layout alike, so the bank steps 1, 2, 8, 4 units. The model's delays move with it (doc/records/fault_bank_bits_model.txt) | step_up: largest step 0.751 ns against 0.3 ns, where the step from code 7 to 8 runs back by 0.751 ns | anctri |
 | tests/faults/seq_bbm_edge.patch | The falling-edge copy of the level register is clocked on the rising edge, so every command comes half a phase late | logic_bench: 1,207 failures | anctri |
-| tests/faults/clamp_length.patch | The clamp's detector is entered 0.95 um long instead of 9.5 um | clamp_trip_margin: -201 to -137 mV on all 20 samples, against at least 18 mV | anctri_blocks |
+| tests/faults/clamp_length.patch | The clamp's detector is entered 0.95 um long instead of 9.5 um | clamp_trip_margin: -197 to -133 mV on all 20 samples, against at least 18 mV | anctri_blocks |
 | tests/faults/swp_code_tie.patch | The drawn SWP delay cell's bit 1 is tied to VSS | LVS | anctri_channel |
 
 The commands are given below.
@@ -355,4 +356,4 @@ The project uses the tools below, as installed on the machine. .ci/run checks th
 
 ## 14. Open items
 
-signoff/pending holds what is not met. Every part of the specification is built. The open items are the -46 dBc stretch of HD2 at ss_cold and the plan's budgets that are missed: the run time of one channel run and of the whole CI run, the energy margin, the level shifter's energy per transition, the wiring on the timing node, and X, which cannot be read apart on the drawn channel.
+signoff/pending holds what is not met. Every part of the specification is built and every row of the specification is met. The open items are the project's row that holds the energy ratio under 0.65 at every locked corner, missed at ss_hot and ff_hot, and the plan's budgets that are missed: the energy margin at tt, X and Y, the level shifter's energy per transition, the wiring on the timing node, the trim step, and the run time of one channel run and of the whole CI run.
