@@ -351,8 +351,12 @@ Each note gives what failed, its cause and its fix, in the order met.
     with .nodeset lines of the voltages that the power-up reached
     (benches/include/powered.spice, scripts/trim_bench.py). Such operating
     points converge at once, and the bench fails a run whose log shows the
-    transient fallback. At tt the burst at mid codes reads -43.49 dBc from
-    the powered start against -43.46 dBc after the full power-up.
+    transient fallback. At tt the burst at mid codes read -43.49 dBc from
+    the powered start against -43.46 dBc after the full power-up (circuit
+    of commit 7cbcb5a). In the CI run of 5796b0f the two were within
+    0.07 dB at tt, ss_cold and ff_hot but 0.43 dB apart at ss_hot, where
+    the burst bench's VMID is still 5 mV low at the first step and moves
+    Dpn by 0.02 ns; the powered start has VMID settled.
 
 5.21 Initial conditions from a saved state
     The first try at a powered start set every node with .ic from the

@@ -299,7 +299,7 @@ The configurations are listed in the table below.
 | signoff/anctri_blocks.toml | models | The clamp's margins over ten fixed-seed mismatch samples at ss_cold, VDDH 3.0 and 3.6 V, and a planted circuit fault |
 | signoff/anctri_crossed.toml | models | Block benches at the crossings that the locked corners leave out, with the rows kept from them |
 
-The benches are listed in the table below. The burst, energy, trim_step, por and overlap benches start with every supply at 0, ramp VDDH and VMID and then VDDL, and only then pulse, so each of their runs also shows that the clamp releases. The trim and held benches make that power-up once, in a run that stops just before the clock starts, and start each later run from the state it reached: every supply at its value and the operating point led there by .nodeset lines (benches/include/powered.spice). A run from that state reads HD2 at mid codes within 0.03 dB of the same run after the full power-up (-43.49 against -43.46 dBc at tt).
+The benches are listed in the table below. The burst, energy, trim_step, por and overlap benches start with every supply at 0, ramp VDDH and VMID and then VDDL, and only then pulse, so each of their runs also shows that the clamp releases. The trim and held benches make that power-up once, in a run that stops just before the clock starts, and start each later run from the state it reached: every supply at its value and the operating point led there by .nodeset lines (benches/include/powered.spice). In the CI run of 5796b0f the search's mid-code run read HD2 within 0.07 dB of the burst bench's run after the full power-up at tt, ss_cold and ff_hot (-43.90 against -43.97 dBc at tt), and 0.43 dB apart at ss_hot (-40.34 against -40.77 dBc). In the burst bench VMID is still about 5 mV low at the first step, settling through its 20 ohm and 10 nF, where the powered start has it settled; at ss_hot, whose HD2 before trim is the highest, that moves the mid-code figure most.
 
 | Bench | File | What it runs |
 |---|---|---|
