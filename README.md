@@ -172,7 +172,7 @@ Each trimmed edge moves with its bank code as below (trim_step bench of the CI r
 
 The trim bench is production trim on one channel. It first makes the model's stepped-code run of the extracted channel and sweeps the model over all 256 code pairs (section 8). The model's pair is the one with the lowest HD2 or, within 1 dB of it, the pair whose code sum is nearest 16, which keeps the dwell error and HD3 low along the valley of equal code difference where the model's HD2 is nearly flat. Pairs whose model HD3 lies within 10 dB of the -30 dBc row are left out of the choice while any other remains. The bench then measures HD2 at mid codes, which is the figure before trim, and searches from the model's pair on the extracted channel: it measures the pair and its four neighbours, moves to the best, preferring within 0.2 dB the code sum nearest 16, and repeats until the centre is best, with at most 8 channel runs. In the CI run the search took 5 runs at every corner and on each of the three mismatch samples, and proved its centre best every time. Each bench also makes one power-up run of its own, so the trim bench makes 8 channel runs in all.
 
-Production trim of fixed-seed mismatch samples is `make trim` (doc/records/production_trim.txt, extracted channel, made on commit 6375768, on the circuit before the drivers' input devices were halved). Each sample is named by its mismatch seed, and seeds 1 to 20 at tt are the samples of `make mismatch`, whose HD2 before trim it repeats to the last digit. The spread before and after trim is given below, failures included. The search runs are given as the number of runs with the count of samples in parentheses.
+Production trim of fixed-seed mismatch samples is `make trim` (doc/records/production_trim.txt, extracted channel, made on commit 6375768, on the circuit before the drivers' input devices were halved). Each sample is named by its mismatch seed, and seeds 1 to 20 at tt are the samples of `make mismatch`, whose HD2 before trim it repeated to the last digit on that circuit. The spread before and after trim is given below, failures included. The search runs are given as the number of runs with the count of samples in parentheses.
 
 | Corner | Samples (seeds) | HD2 before trim, mid codes: mean, sigma, range (dBc) | HD2 after trim: mean, sigma, range (dBc) | Worst HD3 after trim (dBc) | Worst model error (dB) | Failed | Search runs |
 |---|---|---|---|---|---|---|---|
@@ -276,15 +276,15 @@ The trim search at the skewed corners gave the figures below (`make skewed`, doc
 | Dsw, area-equivalent switch skew, Dpn (ns) | 0.045, -0.013, 0.076 | -0.016, -0.198, 0.207 | 0.085, 0.155, 0.130 | 0.063, 0.061, 0.095 |
 | Worst 10-90% time (ns) | 2.02 | 3.72 | 2.18 | 3.32 |
 
-Over 20 fixed-seed mismatch samples at tt, the 8-cycle burst at mid codes, before any trim, gave the spread below (`make mismatch`, doc/records/mismatch.txt, extracted channel, made on commit 4857c9b). Every sample had 8 good cycles.
+Over 20 fixed-seed mismatch samples at tt, the 8-cycle burst at mid codes, before any trim, gave the spread below (`make mismatch`, doc/records/mismatch.txt, extracted channel, made on commit 5796b0f). Every sample had 8 good cycles.
 
 | Figure, mid codes, before trim | Mean | Sigma | Range |
 |---|---|---|---|
-| HD2 (dBc) | -45.9 | 2.3 | -50.7 to -42.6 |
-| HD3 (dBc) | -52.2 | 5.7 | -59.6 to -43.4 |
-| Dsw (ns) | 0.000 | 0.076 | -0.123 to 0.145 |
-| Area-equivalent switch skew (ns) | -0.025 | 0.077 | -0.149 to 0.119 |
-| Dpn (ns) | 0.384 | 0.096 | 0.233 to 0.575 |
+| HD2 (dBc) | -44.6 | 1.7 | -47.4 to -41.2 |
+| HD3 (dBc) | -50.6 | 5.1 | -60.5 to -42.7 |
+| Dsw (ns) | -0.035 | 0.067 | -0.148 to 0.139 |
+| Area-equivalent switch skew (ns) | -0.060 | 0.069 | -0.179 to 0.112 |
+| Dpn (ns) | 0.418 | 0.079 | 0.312 to 0.576 |
 
 ## 12. Verification
 
