@@ -60,12 +60,12 @@ unless a row says otherwise, and each names the bench that made it.
      - ``trim`` and ``held`` print ``runs`` and ``cpu_s``; .ci/run prints its
        wall time.
      - Covered in count, over budget in time. Started from the model's
-       pair, the search took 5, 5, 5 and 8 runs at tt, ss_cold, ss_hot and
-       ff_hot and proved its centre best at each. With the model's
-       stepped-code run and the mid-code run, a trim bench makes up to
-       10 channel runs. One channel run takes 75 to 99 s (burst) and up to 110 s (trim) of CPU, over the
-       60 s budget, and the whole CI run 157 CPU-minutes (CI run of 6375768,
-       section 4).
+       pair, the search took 5 runs at every corner and on each mismatch
+       sample and proved its centre best each time (CI run of 5796b0f).
+       With its power-up run, the model's stepped-code run and the mid-code
+       run, a trim bench makes 8 channel runs. One channel run takes 145 to
+       184 s (burst) and up to 210 s (trim) of CPU on that machine, over
+       the 60 s budget, and the whole CI run 257 CPU-minutes (section 6).
    * - R5
      - Every HV gate sees 3.6 V at the top of the VDDH range, 0.3 V over its
        rating.
