@@ -257,7 +257,7 @@ Runs too long for CI are make targets whose results are committed in doc/records
 |---|---|---|
 | `make sweep` | model_sweep.txt and doc/model_sweep.png: the model's HD2 over all 256 code pairs at the four locked corners and at sf and fs, with its error at mid codes | model, parameters from the extracted channel |
 | `make trim` | production_trim.txt and doc/trim_histogram.png: production trim of 20 fixed-seed mismatch samples at tt and 5 each at ss_cold and ff_hot | extracted |
-| `make skewed` | skewed.txt: the trim search at sf and fs, cold with VDDH 3.6 V and hot with 3.0 V, from mid codes (made before the model) | extracted |
+| `make skewed` | skewed.txt: the trim search at sf and fs, cold with VDDH 3.6 V and hot with 3.0 V, from the model's pair | extracted |
 | `make mismatch` | mismatch.txt: the 8-cycle burst at mid codes on 20 fixed-seed mismatch samples at tt | extracted |
 | `make crossed` | crossed.txt: every leaf's block bench at the ten crossed corners | schematic |
 | `make power-down` | power_down.txt: VDDH falling in 1 us with VMID on its 10 nF | extracted |
@@ -266,15 +266,15 @@ Runs too long for CI are make targets whose results are committed in doc/records
 | `make trim-drift` | trim_drift_tt.txt: a trim search at tt started two codes away from its pair (made on the schematic, before the layout) | schematic |
 | `make fault-model` | fault_bank_bits_model.txt: the model's figures at tt with and without the planted bank fault | extracted |
 
-The trim search at the skewed corners gave the figures below (`make skewed`, doc/records/skewed.txt, extracted channel, made on commit 4857c9b, whose circuit is that of this version; sf and fs transistors with typical passives). The search then started from mid codes. HD2 after trim meets the -40 dBc row at each, and the -46 dBc stretch too.
+The trim search at the skewed corners gave the figures below (`make skewed`, doc/records/skewed.txt, extracted channel, made on commit 5796b0f; sf and fs transistors with typical passives). The search started from the model's pair and took 5 runs at each corner. HD2 after trim meets the -40 dBc row at each. The specification's -46 dBc stretch, which holds at the locked corners only, is missed at sf_hot by 0.24 dB, where the area-equivalent switch skew at the chosen codes is -0.35 ns; on the circuit before the drivers' input devices were halved it was -0.20 ns there and HD2 after trim -46.8 dBc (commit 4857c9b).
 
 | Figure | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|
-| HD2 before and after trim (dBc) | -46.1, -60.9 | -40.3, -46.8 | -48.9, -49.8 | -45.9, -53.1 |
-| HD3 at the chosen codes (dBc) | -58.3 | -49.4 | -63.0 | -45.8 |
-| Chosen codes TRIM_UP, TRIM_DN | 10, 8 | 10, 8 | 9, 8 | 9, 7 |
-| Dsw, area-equivalent switch skew, Dpn (ns) | 0.045, -0.013, 0.076 | -0.016, -0.198, 0.207 | 0.085, 0.155, 0.130 | 0.063, 0.061, 0.095 |
-| Worst 10-90% time (ns) | 2.02 | 3.72 | 2.18 | 3.32 |
+| HD2 before and after trim (dBc) | -43.0, -63.4 | -37.3, -45.8 | -48.6, -51.9 | -42.6, -56.1 |
+| HD3 at the chosen codes (dBc) | -55.4 | -44.0 | -60.8 | -43.2 |
+| Chosen codes TRIM_UP, TRIM_DN | 11, 7 | 11, 5 | 9, 7 | 9, 6 |
+| Dsw, area-equivalent switch skew, Dpn (ns) | -0.063, -0.122, 0.014 | -0.168, -0.347, -0.153 | 0.022, 0.092, 0.096 | -0.008, -0.015, 0.088 |
+| Worst 10-90% time (ns) | 2.02 | 3.71 | 2.18 | 3.32 |
 
 Over 20 fixed-seed mismatch samples at tt, the 8-cycle burst at mid codes, before any trim, gave the spread below (`make mismatch`, doc/records/mismatch.txt, extracted channel, made on commit 5796b0f). Every sample had 8 good cycles.
 
