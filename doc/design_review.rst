@@ -49,9 +49,10 @@ unless a row says otherwise, and each names the bench that made it.
      - ``make skewed`` on the extracted channel (benches/records/records.toml),
        recorded in doc/records/skewed.txt; the level shifters at sf and fs
        are rows of signoff/anctri_crossed.toml.
-     - Covered. At the chosen codes Dsw lies between -0.016 and +0.085 ns
-       at sf and fs, cold and hot, and HD2 after trim between -60.9 and
-       -46.8 dBc, against -40 (extracted, make skewed on commit 4857c9b).
+     - Covered. At the chosen codes Dsw lies between -0.168 and +0.022 ns
+       at sf and fs, cold and hot, and HD2 after trim between -63.4 and
+       -45.8 dBc, against -40 (extracted, make skewed on commit 5796b0f;
+       -60.9 to -46.8 dBc on commit 4857c9b).
    * - R4
      - About 290 CPU-minutes of CI.
      - serious
@@ -283,7 +284,11 @@ that made them.
        the burst bench (extracted, CI run of 3edc227). At sf and fs the
        area skew at the chosen codes lies between -0.20 and +0.16 ns, and
        HD2 after trim between -60.9 and -46.8 dBc, within the -46 dBc
-       stretch (``make skewed`` on commit 4857c9b, extracted).
+       stretch (``make skewed`` on commit 4857c9b, extracted). On commit
+       5796b0f, after the drivers' input devices were halved, the area skew
+       at the chosen codes lies between -0.35 and +0.09 ns at sf and fs,
+       and HD2 after trim misses the -46 dBc stretch at sf_hot
+       (-45.8 dBc), which the third bank of R21 is to take out.
 
 4. Review of the signed-off channel
 ==================================
