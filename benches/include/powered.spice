@@ -3,11 +3,12 @@
 * ======================================================================
 * The state that rails.spice reaches before its clock starts: every
 * supply at its value, VMID settled on its 10 nF and the clamp
-* released. The operating point finds it, because above the clamp's
-* release voltage the clamp has one stable state and each level
-* shifter is set by its inputs. The trim pins rise in the first
-* nanosecond, as the trim register's outputs do once it is written.
-* The burst, por and overlap benches keep the power-up itself.
+* released. Above the clamp's release voltage the clamp has one stable
+* state and each level shifter is set by its inputs, but the operating
+* point converges only when .nodeset lines of a power-up run's last
+* voltages lead it there (scripts/trim_bench.py). The trim pins rise in
+* the first nanosecond, as the trim register's outputs do once it is
+* written. The burst, por and overlap benches keep the power-up itself.
 
 * ---------------------------------------------------------------- start-up times
 .param t_hv    = 0
