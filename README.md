@@ -170,7 +170,7 @@ Each trimmed edge moves with its bank code as below (trim_step bench of the CI r
 
 ![trim step at tt](doc/trim_step_tt.png)
 
-The trim bench is production trim on one channel. It first makes the model's stepped-code run of the extracted channel and sweeps the model over all 256 code pairs (section 8). The model's pair is the one with the lowest HD2 or, within 1 dB of it, the pair whose code sum is nearest 16, which keeps the dwell error and HD3 low along the valley of equal code difference where the model's HD2 is nearly flat. Pairs whose model HD3 lies within 10 dB of the -30 dBc row are left out of the choice while any other remains. The bench then measures HD2 at mid codes, which is the figure before trim, and searches from the model's pair on the extracted channel: it measures the pair and its four neighbours, moves to the best, preferring within 0.2 dB the code sum nearest 16, and repeats until the centre is best, with at most 8 channel runs. In the CI run the search took 5 runs at every corner and on each of the three mismatch samples, and proved its centre best every time. Each bench also makes one power-up run of its own, so the trim bench makes 8 channel runs in all.
+The trim bench is production trim on one channel. It first makes one power-up run, from whose state every later run starts (section 12), then the model's stepped-code run of the extracted channel and sweeps the model over all 256 code pairs (section 8). The model's pair is the one with the lowest HD2 or, within 1 dB of it, the pair whose code sum is nearest 16, which keeps the dwell error and HD3 low along the valley of equal code difference where the model's HD2 is nearly flat. Pairs whose model HD3 lies within 10 dB of the -30 dBc row are left out of the choice while any other remains. The bench then measures HD2 at mid codes, which is the figure before trim, and searches from the model's pair on the extracted channel: it measures the pair and its four neighbours, moves to the best, preferring within 0.2 dB the code sum nearest 16, and repeats until the centre is best, with at most 8 channel runs. In the CI run the search took 5 runs at every corner and on each of the three mismatch samples, and proved its centre best every time. Each bench also makes one power-up run of its own, so the trim bench makes 8 channel runs in all.
 
 Production trim of fixed-seed mismatch samples is `make trim` (doc/records/production_trim.txt, extracted channel, made on commit 6375768, on the circuit before the drivers' input devices were halved). Each sample is named by its mismatch seed, and seeds 1 to 20 at tt are the samples of `make mismatch`, whose HD2 before trim it repeated to the last digit on that circuit. The spread before and after trim is given below, failures included. The search runs are given as the number of runs with the count of samples in parentheses.
 
