@@ -212,18 +212,18 @@ The model agrees with the extracted channel on HD2 at mid codes before trim, the
 | ss_hot | -40.3 | -40.3 | 0.05 | 9, 6 | -67.3 |
 | ff_hot | -41.1 | -41.6 | 0.51 | 11, 5 | -53.1 |
 
-The sweep over all 256 pairs at the four locked corners and at sf and fs is `make sweep` (doc/records/model_sweep.txt, model with parameters from the extracted channel, made on commit 1d26661, on the circuit before the drivers' input devices were halved). It is shown below, each corner's predicted pair marked.
+The sweep over all 256 pairs at the four locked corners and at sf and fs is `make sweep` (doc/records/model_sweep.txt, model with parameters from the extracted channel, made on commit 992c045, whose circuit is that of 5796b0f). It is shown below, each corner's predicted pair marked. At the locked corners it repeats the CI run's figures to the last digit, and the model's error at mid codes is at most 0.67 dB over all eight corners.
 
 | Corner | Extracted HD2, mid codes (dBc) | Model HD2, mid codes (dBc) | Difference (dB) | Model's pair | Model HD2 there (dBc) |
 |---|---|---|---|---|---|
-| tt | -46.6 | -46.0 | 0.63 | 9, 6 | -61.6 |
-| ss_cold | -44.4 | -45.5 | 1.09 | 9, 8 | -47.6 |
-| ss_hot | -44.0 | -43.6 | 0.34 | 9, 7 | -58.9 |
-| ff_hot | -43.1 | -43.2 | 0.09 | 10, 5 | -57.6 |
-| sf_cold | -46.1 | -45.8 | 0.32 | 9, 6 | -63.7 |
-| sf_hot | -40.3 | -39.9 | 0.36 | 10, 6 | -50.8 |
-| fs_cold | -48.9 | -49.3 | 0.43 | 8, 8 | -49.3 |
-| fs_hot | -45.9 | -46.2 | 0.25 | 9, 7 | -54.0 |
+| tt | -43.9 | -44.2 | 0.31 | 10, 6 | -74.7 |
+| ss_cold | -43.4 | -44.1 | 0.67 | 9, 7 | -50.4 |
+| ss_hot | -40.3 | -40.3 | 0.05 | 9, 6 | -67.3 |
+| ff_hot | -41.1 | -41.6 | 0.51 | 11, 5 | -53.1 |
+| sf_cold | -43.0 | -42.8 | 0.14 | 11, 7 | -69.9 |
+| sf_hot | -37.3 | -37.1 | 0.21 | 11, 5 | -46.0 |
+| fs_cold | -48.6 | -48.6 | 0.09 | 9, 7 | -51.3 |
+| fs_hot | -42.6 | -42.6 | 0.02 | 9, 6 | -63.5 |
 
 ![model HD2 over the code pairs](doc/model_sweep.png)
 
@@ -251,7 +251,7 @@ The channel is drawn in Magic from one Tcl script a leaf and one for the channel
 
 ## 11. Records
 
-Runs too long for CI are make targets whose results are committed in doc/records/, failures too. The records of make sweep, make trim, make fault-model and make energy-split name the commit they were made on, and this datasheet names it for every record that it quotes. Commit 7cbcb5a halved the input devices of the gate drivers' first stages, which moved every path's delay a little. Only the record of make energy-split, and those of any target that this datasheet names with a later commit, come from this circuit; the others were made on the circuit before it and are kept as made.
+Runs too long for CI are make targets whose results are committed in doc/records/, failures too. The records of make sweep, make trim, make fault-model and make energy-split name the commit they were made on, and this datasheet names it for every record that it quotes. Commit 7cbcb5a halved the input devices of the gate drivers' first stages, which moved every path's delay a little. The records of make energy-split, make mismatch, make skewed and make sweep come from this circuit (commits 5796b0f and 992c045, whose circuits are the same). Those of make trim, make fault-model, make crossed, make trim-drift and make power-down were made on earlier circuits and are kept as made; make trim-idle runs the delay cell alone, which is unchanged.
 
 | Command | Record | Source |
 |---|---|---|
