@@ -131,7 +131,7 @@ The specification's rows and the figures around them are listed in the table bel
 
 An HD2 figure below about -55 dBc marks a null that the search found, and HD2 is read to about 0.5 dB near -50 dBc. Sign-off's report calls these rows met "on the schematic", because the six leaf cells are listed as schematics in its library. The channel that holds them is the flat extraction of the drawn layout, whose netlist in every run begins "anctri_channel, extracted by Magic", so the leaves' schematics are not simulated. The area-equivalent switch skew at the chosen codes, which the two banks cannot take out (design review R21), is largest at ff_hot (-0.23 ns), where it holds HD2 after trim near -53 dBc, and 0.08 ns at ss_cold, which was the weakest corner with 0.19 ns before the drivers' input devices were halved (doc/failures.rst 6.4). The largest TRIM_UP step was 0.217 ns before the drivers' input devices were halved and is 0.277 ns now, although the delay cells are unchanged; where the 0.06 ns comes from was not read apart, and the row keeps 0.023 ns.
 
-The whole CI run took 3,164 s of wall time and 257 CPU-minutes (.ci/run's own count; make mismatch and make skewed ran beside its last two configurations), against the plan's budget of 150 CPU-minutes, which stands in signoff/pending. One 8-cycle channel run took 145 to 184 s of CPU in the burst bench, with its microsecond of power-up, and at most 210 s in the trim bench, whose runs start powered. The CI run of 6375768, on another machine, had taken 75 to 99 s for the same burst and 157 CPU-minutes in all; on this machine a burst at tt took 196 s alone (circuit of commit 7cbcb5a).
+The whole CI run took 3,164 s of wall time and 257 CPU-minutes (.ci/run's own count; make mismatch and make skewed ran beside its last two configurations), against the plan's budget of 150 CPU-minutes, which stands in signoff/pending. A repeat on commit 6dec83b, with the same circuit and benches and the same figures, took 3,460 s and 315 CPU-minutes, so the CPU count on this machine varies by about a fifth between runs. One 8-cycle channel run took 145 to 184 s of CPU in the burst bench, with its microsecond of power-up, and at most 210 s in the trim bench, whose runs start powered. The CI run of 6375768, on another machine, had taken 75 to 99 s for the same burst and 157 CPU-minutes in all; on this machine a burst at tt took 196 s alone (circuit of commit 7cbcb5a).
 
 The project's own configurations gave the figures below in the same run. The clamp and crossed figures come from the leaf schematics.
 
