@@ -57,6 +57,11 @@ def group(node: str) -> str:
     raise BenchError(f"no group for a VDDH device feeding {node}")
 
 
+def sensed(name: str) -> str:
+    """Name of a group's sensed rail and of its source."""
+    return name.replace(".", "_")
+
+
 def split_netlist(text: str) -> tuple[str, list[str], dict]:
     """Each VDDH device's source or drain moved onto a sensed rail of its group."""
     begin, end = channel_block(text)
@@ -83,10 +88,10 @@ def split_netlist(text: str) -> tuple[str, list[str], dict]:
             continue
         name = group(source if drain == "VDDH" else drain)
         groups.add(name)
-        rail = f"VDDH_{name.replace('.', '_')}"
+        rail = f"VDDH_{sensed(name)}"
         fields[1 if drain == "VDDH" else 3] = rail
         lines[index] = " ".join(fields)
-    sources = [f"Vsplit_{name.replace('.', '_')} VDDH VDDH_{name.replace('.', '_')} 0"
+    sources = [f"Vsplit_{sensed(name)} VDDH VDDH_{sensed(name)} 0"
                for name in sorted(groups)]
     body = "\n".join(sources + lines)
     extraction = {"gates": gates, "wire": wire}
@@ -137,7 +142,7 @@ def main() -> int:
 
     channel = Channel(work, header, split)
     deck = channel.deck(DECK, {})
-    currents = " ".join(f"i(v.xchan.vsplit_{name.replace('.', '_')})" for name in groups)
+    currents = " ".join(f"i(v.xchan.vsplit_{sensed(name)})" for name in groups)
     deck, count = re.subn(r"^\.endc\s*$", f"set wr_singlescale\nset wr_vecnames\nwrdata split.txt v(start) v(vddh) {currents}\n.endc",
                           deck, flags=re.MULTILINE)
     saves = f".save {currents}\n.tran"
@@ -156,8 +161,8 @@ def main() -> int:
     three, two = starts(columns)
     figures = {}
     for mode, start in (("3level", three), ("2level", two)):
-        energy = {name: window_energy(columns, f"i(v.xchan.vsplit_{name.replace('.', '_')})",
-                                      start) for name in groups}
+        energy = {name: window_energy(columns, f"i(v.xchan.vsplit_{sensed(name)})", start)
+                  for name in groups}
         for path in PATHS:
             parts = {part: energy.get(f"{path}.{part}", 0.0) for part in PARTS}
             if path in ("sn", "pd"):
