@@ -89,7 +89,8 @@ flow-png: $(FLOW_GDS)
 	@test $$(stat -c %s doc/seq_layout.png) -lt 150000 || { echo "doc/seq_layout.png is 150 kB or more"; exit 1; }
 
 # ---------------------------------------------------------------- measurement tests
-unit: model
+# The tests read the drawn cells too (tests/test_layout_spacing.py).
+unit: model layout
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- main job

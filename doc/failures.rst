@@ -182,6 +182,19 @@ Each note gives what failed, its cause and its fix, in the order met.
     channel they run from 0.054 to 0.252 ns with a range of 0.704 ns at tt
     (signoff sim trim_step).
 
+2.6 Wide-line spacing between abutted delay cells
+    Each delay cell had a 0.4 um VSS strap on Metal1 0.1 um inside each
+    side, so where two cells abut in the channel the straps ran 0.2 um
+    apart over 19 um, at x = 24, 48 and 72 um. The kit's rule M1.e asks
+    for 0.22 um beside a line wider than 0.3 um over a run of more than
+    1.0 um. The kit's KLayout deck did not mark it (run_drc.py on the
+    channel, main rules, deep and flat modes): it checks M1.e as a
+    shielded separation between Metal1 and its own wide part, which
+    finds no pair in which both lines are wide. The straps now lie on
+    the cell's sides, as its rails do, so abutted cells share one 0.8 um
+    strap, and tests/test_layout_spacing.py runs the kit's wide-line
+    spacing rules of Metal1 to Metal5 unshielded on every drawn cell.
+
 3. Output stage
 ===============
 

@@ -258,10 +258,14 @@ pmos M8  $col_m7  4.0
 pmos M10 $col_m9  2.0
 
 # ---------------------------------------------------------------- supplies
+# The VSS side straps lie on the cell's edges, as the rails do, so that
+# abutted delay cells share one 0.8 um strap: two 0.4 um straps with a
+# gap between them would break M1.e (0.22 um beside a line wider than
+# 0.3 um).
 rect m1 0 0 $cell_width $rail_height
 rect m1 0 [expr {$cell_height - $rail_height}] $cell_width $cell_height
-rect m1 0.1 0 0.5 19.78
-rect m1 23.5 0 23.9 19.78
+rect m1 0 0 0.4 19.78
+rect m1 [expr {$cell_width - 0.4}] 0 $cell_width 19.78
 rect m1 0.1 19.38 23.9 19.78
 rect psd 0.6 19.43 23.4 19.73
 rect psc 0.7 19.5 23.3 19.66

@@ -338,11 +338,13 @@ The commands are given below.
 | `make flow` | The sequencer's OpenROAD flow, into build/flow/ |
 | `make test` | What CI runs: xschem netlists, the layout, the Icarus image of the sequencer, the model, a Yosys synthesis of the sequencer that must map to flip-flops with no latch, the tests (pytest), then `signoff run` on every configuration, and signoff/pending |
 
+The kit's rules M1.e, M1.f, Mn.e and Mn.f ask for more space beside a wide metal line over a long parallel run. The kit's KLayout deck, which signoff runs, checks them as a shielded separation between a metal and its own wide part, which marks no pair of lines that are both wide: on a pattern of two 0.4 um Metal1 lines 0.2 um apart that separation found nothing. tests/test_layout_spacing.py, run by `make test` before sign-off, runs the same separation unshielded, with the values of the kit's rule table, on Metal1 to Metal5 of every leaf cell and of the channel, and fails on any marker, on a missing cell or on a missing rule table; it is the project's own check and no part of signoff.
+
 The faults found in the plan and in the first cut, and the test or run that covers each, are in doc/design_review.rst. Each design failure met is noted in doc/failures.rst.
 
 ## 13. Tools
 
-The project uses the tools below, as installed on the machine. .ci/run checks that each is there and installs make, GNU time and the Python packages (numpy, pytest, matplotlib) where missing. It prints its wall time and its CPU-minutes at the end.
+The project uses the tools below, as installed on the machine. .ci/run checks that each is there and installs make, GNU time and the Python packages (numpy, pytest, matplotlib, klayout) where missing. It prints its wall time and its CPU-minutes at the end.
 
 | Tool | Use |
 |---|---|
@@ -354,7 +356,7 @@ The project uses the tools below, as installed on the machine. .ci/run checks th
 | Verilator | The model's sweep over all code pairs |
 | Yosys | Synthesis check of the sequencer |
 | OpenROAD and its flow scripts ($FLOW_HOME) | The sequencer's place and route and its timing |
-| Python 3 with numpy | Measurement, model fit, trim search, plots; the klayout module of $PYTHON_EXE for the layout pictures |
+| Python 3 with numpy and klayout | Measurement, model fit, trim search, plots, the energy split's layout cut and the wide-line spacing test; the klayout module of $PYTHON_EXE for the layout pictures |
 | IHP SG13G2 kit | Devices, models and standard cells, under $PDK_ROOT |
 
 ## 14. Open items
