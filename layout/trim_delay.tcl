@@ -260,8 +260,8 @@ pmos M10 $col_m9  2.0
 # ---------------------------------------------------------------- supplies
 # The VSS side straps lie on the cell's edges, as the rails do, so that
 # abutted delay cells share one 0.8 um strap: two 0.4 um straps with a
-# gap between them would break M1.e (0.22 um beside a line wider than
-# 0.3 um).
+# gap of under 0.22 um between them would break M1.e (0.22 um beside a
+# line wider than 0.3 um).
 rect m1 0 0 $cell_width $rail_height
 rect m1 0 [expr {$cell_height - $rail_height}] $cell_width $cell_height
 rect m1 0 0 0.4 19.78

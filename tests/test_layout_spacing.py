@@ -37,7 +37,7 @@ def rules(table):
     """(name, layer, space, width, run) in dbu of 1 nm, for .e and .f of Metal1 to Metal5."""
     found = []
     for metal, (layer, key) in METALS.items():
-        label = "M1" if key == "M1" else f"M{metal[-1]}"
+        label = f"M{metal[-1]}"
         for suffix in ("e", "f"):
             space = table[f"{key}_{suffix}"]
             width = table[f"{key}_{suffix}_w"]
