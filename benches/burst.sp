@@ -37,7 +37,10 @@ Xchan PU_CMD SWN_CMD SWP_CMD PD_CMD_N
 * signoff and the trim bench both write the deck as run.sp in the run
 * folder, and the script reads the netlist that it includes. A netlist
 * it cannot read leaves one empty word, and the run stops there.
-set stress_nets = ( `python3 $ROOT/scripts/stress_nets.py run.sp` )
+* ngspice lowers the case of a set line, so the script's path is held
+* by setcs, which keeps it, for a project whose path has capitals.
+setcs stress_script = "$ROOT/scripts/stress_nets.py"
+set stress_nets = ( `python3 $stress_script run.sp` )
 if $#stress_nets < 2
   echo "Error: no HV device nets from scripts/stress_nets.py"
   quit 1

@@ -464,6 +464,14 @@ Each note gives what failed, its cause and its fix, in the order met.
     ground (rshunt, in benches/include/fixture.spice) let the three runs
     that had stopped run to the end; it draws 4 pA from a node at VDDH.
 
+5.25 Stress save list in a project path with capitals
+    The burst bench names the script that lists the HV devices' nets in
+    a set line, and ngspice lowers the case of a set line, backquoted
+    command and all. In a checkout whose path has capitals the script
+    was not found and the bench stopped with 'no HV device nets'. The
+    path is now held by setcs, which keeps its case, and the stress
+    tests run the deck's lines through a path with capitals too.
+
 6. Gate drivers
 ===============
 

@@ -167,17 +167,18 @@ STAND_INS = "".join(f".subckt {model} d g s b w=1u l=1u ng=1\nR1 d s 10k\nR2 g b
                     for model in ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos"))
 
 
-def stress_lines():
-    """The burst deck's own save-list lines, before and after its run."""
-    lines = (ROOT / "benches" / "burst.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
-    first = next(index for index, line in enumerate(lines) if line.startswith("set stress_nets"))
+def stress_lines(root=ROOT):
+    """The burst deck's own save-list lines, before and after its run,
+    with $ROOT as the project's path."""
+    lines = (ROOT / "benches" / "burst.sp").read_text().replace("$ROOT", str(root)).splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("setcs stress_script"))
     last = next(index for index, line in enumerate(lines) if line.startswith("save $stress_nets"))
     [write] = [line for line in lines if line.startswith("wrdata stress.txt")]
     return "\n".join(lines[first:last + 1]), write
 
 
-def run_deck(folder, netlist):
-    before, after = stress_lines()
+def run_deck(folder, netlist, root=ROOT):
+    before, after = stress_lines(root)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "run.sp").write_text(
         f"stand-in channel\n{STAND_INS}.include {netlist}\n"
@@ -194,6 +195,13 @@ def test_deck_saves_every_device_net(tmp_path):
     nets = device_nets(read_netlist(tmp_path / "run.sp"))
     assert sorted(set(columns) - {"time", "0"}) == nets
     assert columns["vddh"][-1] == pytest.approx(3.6)
+
+
+def test_deck_saves_every_device_net_under_a_path_with_capitals(tmp_path):
+    (tmp_path / "Project").symlink_to(ROOT)
+    result = run_deck(tmp_path, CASES / "stress_hier.spice", tmp_path / "Project")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (tmp_path / "stress.txt").is_file()
 
 
 def test_deck_stops_without_device_nets(tmp_path):
