@@ -464,13 +464,19 @@ Each note gives what failed, its cause and its fix, in the order met.
     ground (rshunt, in benches/include/fixture.spice) let the three runs
     that had stopped run to the end; it draws 4 pA from a node at VDDH.
 
-5.25 Stress save list in a project path with capitals
-    The burst bench names the script that lists the HV devices' nets in
-    a set line, and ngspice lowers the case of a set line, backquoted
-    command and all. In a checkout whose path has capitals the script
-    was not found and the bench stopped with 'no HV device nets'. The
-    path is now held by setcs, which keeps its case, and the stress
-    tests run the deck's lines through a path with capitals too.
+5.25 Runs in a project path with capitals
+    ngspice lowers the case of a deck's lines, a set line with its
+    backquoted command and the file name in a .model string included. In
+    a checkout whose path has capitals, the burst bench's stress save
+    list called a script that was not found and the bench stopped with
+    'no HV device nets'. The trim bench, which writes $ROOT into its own
+    decks, gave the co-simulation a path to no image: Icarus could not
+    open it and ngspice waited on it without end. The burst bench now
+    holds the script's path with setcs, which keeps its case. Each run
+    folder of the trim bench holds a link to the project, and its decks
+    name the image through that link. A stress test runs the deck's
+    lines through a path with capitals, and the trim tests check that
+    the decks name the image only through the link.
 
 6. Gate drivers
 ===============

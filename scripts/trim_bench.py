@@ -24,6 +24,10 @@ STEPS_DECK  = ROOT / "benches" / "model_steps.sp"
 RAILS       = ".include $ROOT/benches/include/rails.spice"
 POWERED     = ".include $ROOT/benches/include/powered.spice"
 MODEL_BUILD = ROOT / "build" / "model"
+# ngspice lowers the case of a netlist line, the file name in a .model
+# string included, so each run folder holds a link to the project under
+# this name and the decks reach the project's files through it.
+PROJECT     = "project"
 MID         = (8, 8)
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
@@ -157,6 +161,9 @@ class Channel:
     def transient(self, folder: Path, deck: str, what: str) -> None:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.spiceinit)
+        link = folder / PROJECT
+        if not link.is_symlink():
+            link.symlink_to(ROOT)
 
         # A run that stops on 'timestep too small' is made once more at a
         # tenth of the relative tolerance; any other failure, or a second
@@ -355,7 +362,8 @@ def check_state(reference: dict, found: dict, what: str) -> tuple[str, float]:
 
 
 def expand(text: str, depth: int = 0) -> str:
-    """Inline the project's includes, so that $ROOT resolves inside them too."""
+    """Inline the project's includes, so that $ROOT resolves inside them
+    too; what is left of $ROOT names the run folder's link to the project."""
     if depth > 4:
         raise BenchError("includes nest deeper than 4")
     lines = []
@@ -364,7 +372,7 @@ def expand(text: str, depth: int = 0) -> str:
         if match:
             lines.append(expand((ROOT / match.group(1)).read_text(), depth + 1))
         else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
+            lines.append(line.replace("$ROOT", PROJECT))
     return "\n".join(lines)
 
 

@@ -273,6 +273,29 @@ def test_trim_decks_save_no_stress_nets(tmp_path, monkeypatch):
     assert "wrdata burst.txt" in deck
 
 
+def test_trim_decks_reach_the_project_through_the_run_folder_link(tmp_path, monkeypatch):
+    # ngspice lowers the case of a .model string, so the co-simulation
+    # image must not be named by the project's absolute path.
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    channel = trim_bench.Channel(tmp_path, "* header", tmp_path / "netlist.spice")
+    deck = channel.deck(trim_bench.DECK, {"code_up": 8, "code_dn": 8})
+    assert f'"{trim_bench.PROJECT}/build/rtl/anctri_seq_cosim.vvp"' in deck
+    assert "$ROOT" not in deck
+    assert [line for line in deck.splitlines()
+            if str(ROOT) in line and not line.startswith(".include")] == []
+
+
+def test_run_folder_links_the_project(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    channel = trim_bench.Channel(tmp_path, "* header", tmp_path / "netlist.spice")
+    folder = tmp_path / "Run"
+    deck = "link test\nR1 a 0 1k\nV1 a 0 1\n.tran 1n 2n\n.control\nrun\n.endc\n.end\n"
+    channel.transient(folder, deck, "the link test")
+    link = folder / trim_bench.PROJECT
+    assert link.is_symlink() and link.resolve() == ROOT
+    channel.transient(folder, deck, "the link test again")
+
+
 def test_trim_deck_with_half_a_stress_block_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     source = tmp_path / "burst.sp"
